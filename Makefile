@@ -1,0 +1,45 @@
+# ------------------------------------------------------------------------
+# Makefile    build steps of the filter hpf1
+# ------------------------------------------------------------------------
+
+PYTHON ?= python3
+APUZEL  = $(PYTHON) -m apuzel.cli
+DESIGN  = design/hpf1.yaml
+CELLS   = hpf1_ota
+
+SCHEMATIC_SOURCES = $(wildcard apuzel/schematic/*.py) apuzel/ota.py apuzel/design.py
+LAYOUT_SOURCES    = $(wildcard apuzel/layout/*.py) apuzel/ota.py apuzel/kit.py apuzel/design.py
+
+SPICE = $(CELLS:%=build/spice/%.spice)
+GDS   = $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all views schematics layout signoff check-rings test clean
+
+all: signoff
+
+views: schematics layout
+
+# ---------------------------------------------------------------- schematics
+schematics: $(SPICE)
+
+$(SPICE) &: $(DESIGN) $(SCHEMATIC_SOURCES)
+	$(APUZEL) schematics
+
+# ---------------------------------------------------------------- layout
+layout: $(GDS)
+
+$(GDS) &: $(DESIGN) $(LAYOUT_SOURCES)
+	$(APUZEL) layout
+
+# ---------------------------------------------------------------- checks
+check-rings: build/gds/hpf1_ota.gds
+	$(PYTHON) -m apuzel.checks.guard_ring build/gds/hpf1_ota.gds --cell hpf1_ota
+
+signoff: views
+	signoff run signoff/hpf1.toml
+
+test:
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build/spice build/gds build/signoff

@@ -1,0 +1,327 @@
+.. ------------------------------------------------------------------------
+.. design_review.rst    review findings of hpf1 and their tests
+.. ------------------------------------------------------------------------
+
+==================
+hpf1 design review
+==================
+
+1 Scope
+=======
+
+This document lists the findings raised against the plan of the loop filter
+``hpf1`` in "Apuzel architecture", the fix that the project adopted for each,
+and the test or run that covers it. Section 2 holds the nine findings of
+"Design review of the first filter plan", section 3 the four cases of the
+second review, and section 4 the finite-gain pole that the pole bench
+compares against.
+
+Steps are those of "Apuzel architecture", section 10. Step 1 builds the OTA
+``hpf1_ota`` from ``design/hpf1.yaml`` as a schematic and a layout, the
+guard-ring check in ``tests/test_guard_ring.py``, and the OTA operating-point
+deck ``benches/ota_op.sp``, which ``tests/test_schematic.py`` runs at tt on
+the schematic. The filter benches (loop, step, coef and pole) are built in
+step 3 and none of them exists yet. A row whose test is not built yet says
+so and names the step that builds it.
+
+2 Findings of the first review
+==============================
+
+The following table gives each finding of "Design review of the first filter
+plan" (sections R1 to R9) with its failing case, severity, fix and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Cr wired like Cs puts the pole at z = +3, so 10 mV at the output
+       grows to 810 mV in four cycles with u = 0.
+     - high
+     - Cr is crossed between the halves, which gives
+       v[n] = -v[n-1] + 0.5 u[n-1].
+     - Not built yet. Step 3 (filter schematic and the loop, step, coef and
+       pole benches) adds a schematic run with an ideal OTA and u = 0 whose
+       output must change sign every cycle, and the sign of p in the coef
+       fixture.
+   * - R2
+     - An nfet_01v8 pair with its gates at 0.9 V leaves its tail in triode
+       at ss and -40 C. A higher common mode puts the summing-node switches
+       in the dead zone of a regular transmission gate, where Ron·W rises
+       from 17.8 kOhm·um at 0.9 V to 170 kOhm·um at 1.03 V.
+     - high
+     - A PMOS input pair in its own n-well with the summing nodes at vcmi
+       near 0.35 V and NMOS summing-node switches. The signal switches are
+       sized at ss and -40 C over their whole swing, LVT devices are
+       allowed, and the sizer reads Ron tables.
+     - Step 1 writes the OTA schematic with the PMOS pair in its own n-well,
+       and ``tests/test_schematic.py`` runs its operating point at tt only.
+       The rest is not built yet. Step 2 (gm/ID tables and switch Ron
+       tables) adds the test of the Ron tables against a direct ngspice run.
+       The settling row at ss_cold on the extracted netlist comes with the
+       step bench of step 3 and the extracted sign-off of step 7, with the
+       extensions of section 3, cases 1 and 2.
+   * - R3
+     - The switch feedthrough edge reads 601 V/us on an OTA whose true slew
+       is 49 V/us, and a weaker OTA reads higher.
+     - high
+     - The slope is fitted between 20 % and 80 % of the output change, in
+       the direction of the transfer, after the edge, in a step that forces
+       slewing. The tail-at-double-L fault names loop_ugf as the row that
+       breaks, since the 143 MHz loop leaves slew about four times above
+       its limit.
+     - Not built yet. Step 3 adds the slew fixture, an OTA with a clipped
+       output current checked against I/C. Step 7 (extracted sign-off at
+       all corners with Monte Carlo, the remaining faults and the crossings)
+       adds the tail fault.
+   * - R4
+     - Phase 2 OTA noise read at the output weighs e2 by 49 in power where
+       the held charge gives 25, and adding the phases as powers loses the
+       correlation of low-frequency noise. At Cs = 4.5 pF and 125 C the two
+       rules give 282 uV and 247 uV, on either side of the limit.
+     - high
+     - The held quantities are the voltages across Cs, Cr and Ci, and each
+       source's contributions to both phases combine through their transfer
+       functions.
+     - Not built yet. Step 4 (noise bench and its method) adds an ideal OTA
+       with white and 1/f input noise against a transient-noise run and the
+       white value 25 s2 + 8 s1, and resistor switches against 20 kT/Cs.
+   * - R5
+     - One transmission gate leaks 42 pA at 125 C, and a node held through
+       1 TOhm settled at 1.56 V or 0.097 V, which leaves the OTA off.
+     - high
+     - Floating nodes are held through 1e9 H inductors from sources at
+       their transient values.
+     - Not built yet for the filter. The node comparison planned with it
+       cannot fail (section 3, case 4), so the check compares the OTA
+       outputs instead. The OTA deck of step 1 already does so for the OTA
+       alone, and prints as hold_error_mv the larger distance of outp and
+       outn at the held operating point from their transient values. Step 3
+       adds a leaky fixture node, which must pass on the inductor and fail
+       on a 1 TOhm resistor.
+   * - R6
+     - A capacitor-ratio error d and an incomplete transfer e each move
+       1 - p by about 2d and 2e whatever A0 is, so the leak-ratio window
+       failed good filters at high A0.
+     - high
+     - A pole bench with phases ten times longer and outputs of a few tens
+       of millivolts compares p with the finite-gain pole for the extracted
+       ratios, at tt, within 0.001. The pole is the one of section 4, which
+       corrects the plan's formula (section 3, case 3).
+     - Not built yet. Step 3 adds the fixture of an ideal OTA with known A0
+       and known ratios, at the ratios of section 4.
+   * - R7
+     - Eleven corners of four benches with 30 samples on two rows and the
+       fault runs take 52 to over 100 minutes at one minute a run, against
+       60 minutes for the whole of CI.
+     - high
+     - dc_gain is read from the coef bench, only gain_coefficient carries
+       samples, a bench run averages under 20 s, and ``.ci/run`` is timed on
+       two cores before the corners and faults are fixed.
+     - A timed run of ``.ci/run`` under taskset on two cores, reported in
+       the closing note of each step that adds runs. The 20 s budget first
+       applies to the benches of step 3.
+   * - R8
+     - At Cs = 3.5 pF the capacitor array with separate bottom plates and a
+       ring of dummies takes 41600 to 51600 um2, 2.8 to 3.4 times the
+       15000 um2 limit, and stacking cap_mim_m3_2 does not close it.
+     - medium
+     - Area is predicted from the generator's footprint with dummies and
+       routing channels, Cs is checked at the capacitor-low crossing, and
+       the stacked rival is dropped. The area row is expected to stay out of
+       reach, shown by the noise-area front and three recorded attempts.
+     - Not built yet. Step 5 (sizer and hand method, prediction comparison)
+       predicts the area and step 6 (capacitor array, switches and the
+       whole filter layout, clean in DRC and LVS) draws it. The comparison
+       of the two closes the finding.
+   * - R9
+     - In phase 1 only Ci feeds back (beta 0.92), so the unity frequency is
+       1.2 times that of phase 2, and 55 degrees in phase 2 leaves 48.6 to
+       50.4 degrees in phase 1. 143 MHz needs 18.8 mS, not 10 to 15 mS.
+     - medium
+     - The loop bench probes both phases, and the rows hold the lower unity
+       frequency and the worse margin.
+     - Not built yet. Step 3 adds the loop fixture of a single-pole OTA of
+       known beta and GBW, run in both phases.
+
+3 Cases of the second review
+============================
+
+The second review raised four cases against the plan, and all four hold.
+Each was worked from the circuit values that it states, and case 3 from the
+charge balance of section 4. The following table gives each case with the
+rule that the project adopts and the bench that covers it. Every bench named
+here is built in step 3 and none exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule
+     - Covered by
+   * - 1
+     - The settling figure reads only the output, so it misses charge that
+       Cr and Cs fail to capture in phase 1. With Cs = 4 pF, Cr = 16 pF,
+       62 Ohm of closed-loop OTA output resistance and 150 Ohm in Cr's
+       phase 1 switches, Cr charges with a time constant of 3.39 ns and ends
+       a 17.5 ns phase short by 0.57 % of a 0.4 V level (2.3 mV). The output
+       is off by 0.67 mV, 0.084 % of a 0.8 V step, and passes. The next
+       phase 2 carries 4.6 mV (0.57 %), and lengthening that phase 2 does
+       not show it. The error scales with the output, so it also lowers p by
+       0.0115, close to the whole leak of 0.0141 that 50 dB of gain gives.
+       No row limits p at the specified clock.
+     - high
+     - The step bench runs a third time with the phase 1 before the measured
+       phase 2 made ten times longer, and the difference of the two phase 2
+       end values enters settle_pct, which is the greatest of the three
+       errors. The step leaves one output near 1.0 V before that phase 1,
+       where the Cr switches are weakest at ss and -40 C.
+     - Step bench. A fixture with resistor switches on Cr of known capture
+       error e must print settle_pct near 2e, where the comparisons of the
+       output alone read under 0.1 %.
+   * - 2
+     - No bench drives x. A crossing of inp and inn inside ``hpf1`` forms
+       u = -x - y Vref. The coef bench varies only the decisions and still
+       fits g = +0.495, the step bench uses a reference step, noise has no
+       sign, and LVS agrees because the schematic holds the same crossing.
+       The input switches also only see 0.9 V, where Ron·W at ss and -40 C
+       is 17.8 kOhm·um against 170 kOhm·um at 1.03 V.
+     - high
+     - ``hpf1`` forms u = x - y Vref with x = v(inp) - v(inn), and the
+       modulator makes its inversion in its own wiring outside ``hpf1``. The
+       coef bench drives x with a fixed-seed pseudo-random sequence of its
+       own over plus and minus 0.5 V differential (0.65 to 1.15 V on each
+       input), fits v[n] = -p v[n-1] + gx x[n-1] - gy y[n-1] Vref + c, and
+       prints gx and gy both as coef.gain, so the row judges each with its
+       sign. gain_coefficient runs at tt only, so the phase 1 comparison of
+       case 1 is also run with one input near 1.0 V at every corner.
+     - Coef and step benches. A fixture with the input crossed inside the
+       block must print gx near -0.495. Fixtures with gx and gy unequal, in
+       both orders, must print both values.
+   * - 3
+     - The plan's pole (A0 + 1 - r + q)/(A0 + 1 + r + b + q) hardly depends
+       on r, while the charge balance gives p near r - 1. At A0 = 1000,
+       b = 0.5, q = 0.01 and r = 2.004 the pole is 0.999478 and the formula
+       gives 0.995508, so a correct filter reads +0.00397 and fails, and a
+       filter whose own pole is 0.004 low reads near zero and passes. At
+       r = 1 the pole is -0.001007 and the formula gives 0.997506. The sign
+       of q in the numerator is also reversed, an error of 2q/A0. At r = 2
+       the two differ by that 2q/A0 alone (0.00002), so a fixture at r = 2
+       shows neither fault.
+     - high
+     - The pole bench compares the fitted p with p0 of section 4. qh holds
+       every capacitance that stays on the OTA input in both phases, the
+       input pair's gate capacitance included, and qs the parasitics of the
+       summing-node plates of Cs and Cr. b and r include extracted
+       capacitance in parallel with Cs, Cr and Ci. The thesis pole is still
+       printed beside p0.
+     - Pole bench. The ideal-OTA fixture runs at A0 = 1000 with r = 1.98,
+       2.00 and 2.02 and with the doubled-Ci ratios, and must print a
+       pole.error near zero against p0 of section 4 at each.
+   * - 4
+     - The 5 mV held-node check cannot fail. At DC the 1e9 H inductor is a
+       short, so a held node always equals its source. The OTA is open loop
+       at DC in the held phase, and its outputs move by A0 times any error
+       in the held summing-node values, 63 mV for 0.2 mV at 50 dB and 0.2 V
+       at 60 dB. The held CMFB control node moves the output common mode the
+       same way. ngspice at its default reltol of 1e-3 resolves a 0.35 V node
+       only to about 0.35 mV, so the captured values alone cannot place the
+       outputs. A0, loop gain, margin and noise would then be taken at a
+       bias that the clocked filter never has.
+     - high
+     - The check compares the OTA outputs in the held phase, differential
+       and common mode, with their transient values at the end of that
+       phase, and fails beyond 5 mV on either. The bench corrects the held
+       sources a fixed number of times, each time by the remaining output
+       error over the measured gain from that source to the output, and
+       fails if the outputs are still out. The held-node comparison is
+       dropped.
+     - Every bench that holds nodes (loop, coef, and noise in step 4). The
+       check must pass at 4.9 mV and fail at 5.1 mV, in the differential
+       and the common mode. A run with 1 mV added to one held source after
+       the correction must fail, and so must the 1 TOhm case of R5.
+
+4 Finite-gain pole
+==================
+
+The pole follows from the charge on the summing node in the single-ended
+equivalent, with voltages taken from vcm and vcmi. The OTA input is
+e = -v/A0 at the end of each phase. Ch is the capacitance that stays on the
+OTA input in both phases, and Cps the parasitic of the summing-node plates of
+Cs and Cr, which return to vcmi in phase 1. At the end of phase 1, Cs holds x
+and Cr holds the opposite output -v[n-1]. In phase 2 the input plate of Cs
+moves to y Vref and the output plate of Cr to vcm.
+
+The charge at the end of phase 1 equals the charge at the end of phase 2.
+
+.. code-block:: text
+
+   Ci (e1 - v[n-1]) + Ch e1 - Cs x[n-1] + Cr v[n-1]
+       = Ci (e2 - v[n]) + (Ch + Cps) e2 + Cs (e2 - y[n-1] Vref) + Cr e2
+
+With b = Cs/Ci, r = Cr/Ci, qh = Ch/Ci and qs = Cps/Ci it gives
+v[n] = -p0 v[n-1] + g0 u[n-1] with the following coefficients.
+
+.. code-block:: text
+
+   p0 = (A0 (r - 1) - 1 - qh) / (A0 + 1 + r + b + qh + qs)
+   g0 = A0 b / (A0 + 1 + r + b + qh + qs)
+
+A parasitic that returns to vcmi in every phase 1 adds to the denominator
+only. With qs = 0 and qh = q, p0 is the form proposed in case 3, and at r = 2
+it reduces to the pole in the following block.
+
+.. code-block:: text
+
+   p0 (r = 2) = (A0 - 1 - q) / (A0 + 3 + b + q)
+
+"High-pass sigma-delta modulator and application in multistandard
+reception", appendix B, solves the same balance without Cp, and its result at
+C3 = 2 C2 is p0 at r = 2 and q = 0. Section 5.3.2.1 of that thesis adds Cp
+with a positive sign in the numerator, which gives its (A0 - 0.99)/(A0 + 3.51).
+The two differ by 2q/A0, which is 0.00002 at A0 = 1000.
+
+The following table gives p0 and the plan's formula at A0 = 1000, b = 0.5,
+qh = 0.01 and qs = 0. The doubled-Ci ratios are b = 0.25, r = 1 and
+qh = 0.005.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Ratios
+     - p0
+     - Plan's formula
+     - Plan minus p0
+   * - r = 1.98
+     - 0.975585
+     - 0.995556
+     - +0.019970
+   * - r = 2.00
+     - 0.995496
+     - 0.995516
+     - +0.000020
+   * - r = 2.004
+     - 0.999478
+     - 0.995508
+     - -0.003970
+   * - r = 2.02
+     - 1.015406
+     - 0.995476
+     - -0.019930
+   * - r = 1
+     - -0.001007
+     - 0.997506
+     - +0.998514
+   * - doubled Ci
+     - -0.001003
+     - 0.997755
+     - +0.998758

@@ -1,0 +1,50 @@
+# Apuzel
+
+Apuzel sizes, draws and signs off `hpf1`, the switched-capacitor high-pass loop filter of a high-pass sigma-delta modulator in SKY130. The filter is built around the folded-cascode OTA `hpf1_ota` with switched-capacitor common-mode feedback, cap_mim_m3_1 capacitors and transmission-gate switches. The layouts are drawn with klayout.db on the project's own primitives.
+
+## 1. Fresh machine
+
+The first command installs the package into a new environment and runs the main job, which builds every view and signs it off. The second command runs the tests in that environment.
+
+    python3 -m venv .venv && . .venv/bin/activate && pip install ".[test]" && make
+    . .venv/bin/activate && make test
+
+CI runs `.ci/run`, which does the same in an environment of its own, runs the sign-off whole, runs the second command and prints signoff/pending.
+
+## 2. Tools
+
+The project needs the following tools on PATH and the kit sky130A under $PDK_ROOT.
+
+| Tool | Used for |
+|---|---|
+| signoff | DRC, LVS, extraction and the benches at every corner; the project's sign-off |
+| xschem | netlisting the generated schematics |
+| ngspice | simulation |
+| magic, netgen, klayout | used by signoff for extraction, LVS and DRC |
+| python3 (3.11) | the package and its tests |
+
+The Python packages are numpy, scipy, optuna, spicelib, klayout, pyyaml and pytest, all installed from PyPI by the commands above.
+
+## 3. Sign-off
+
+`signoff run signoff/hpf1.toml` judges what the build has made against the specification in signoff/hpf1.limits.toml, a copy of the locked file. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that all stand in signoff/pending, each with its reason, and is not signed off. The pending list also names every row, cell and planted fault of the specification that is not built yet.
+
+## 4. Flow
+
+Each step is a make target that reads the output of the step before it.
+
+| Target | Reads | Writes |
+|---|---|---|
+| make schematics | design/hpf1.yaml | xschem/*.sch, xschem/*.sym, build/spice/*.spice |
+| make layout | design/hpf1.yaml | build/gds/*.gds |
+| make signoff | the views | build/signoff/hpf1/report.json |
+| make check-rings | build/gds/hpf1_ota.gds | the guard-ring report on standard output |
+| make test | the sources | the test report |
+
+`make` runs the schematics, the layout and the sign-off. The gm/ID tables and the sizer are not built yet, so design/hpf1.yaml holds a hand-chosen first sizing.
+
+## 5. Documents
+
+| Document | Content |
+|---|---|
+| doc/design_review.rst | the review findings, their fixes and the tests that cover them |
