@@ -37,15 +37,16 @@ POLY_END      = nm(kit.RULES["poly.8"])            # 130
 LI_END        = nm(kit.RULES["li.5"])              # 80
 STRIP         = 260                                # met1 over mcon, via.4a
 BAR           = 330                                # poly over licon, licon.8a
-BAR_GAP       = 150                                # licon.14, npc.4
+BAR_GAP       = 350                                # poly.2 past the other device's gate ends
 BAR_OVERHANG  = 100                                # licon.8
 NPC_MARGIN    = nm(kit.RULES["licon.15"])          # 100
 PAD           = 320                                # met1 pad of a gate contact
 PAD_OFFSET    = 400                                # gate contact left of the diffusion
-STRAP         = 300                                # drain and source straps
+STRAP         = 320                                # drain and source straps, via.5a
 STRAP_GAP     = 650                                # diffusion edge to strap
 SPLIT_STRAP   = (200, 460)                         # second drain strap on met2
 SPLIT_TOP     = 490                                # its met1 strips end here
+SPLIT_END     = 160                                # m2.5 at the strap ends
 CONNECTOR     = 300                                # met2 riser
 IMPLANT       = nm(kit.RULES["nsd.5a"])            # 125
 
@@ -236,7 +237,7 @@ def finger_array(canvas: Canvas, x0: int, y0: int, channel: str, w: int, l: int,
     if drains[1]:
         if drains[0] and drains[1][0] - CONNECTOR < drains[0][0] + CONNECTOR:
             raise ValueError("the second device's drains begin left of the first device's riser")
-        canvas.box("met2", drains[1][0] - STRIP // 2, split[0], drains[1][-1] + STRIP // 2, split[1])
+        canvas.box("met2", drains[1][0] - SPLIT_END, split[0], drains[1][-1] + SPLIT_END, split[1])
         terminals.append(Terminal(devices[1].d, drains[1][-1], sum(split) // 2, up=True))
 
     # gates and their bars
@@ -302,7 +303,7 @@ def guard_ring(canvas: Canvas, inner: db.Box, kind: str, net: str) -> Drawn:
     )
     for (x1, y1), (x2, y2) in sides:
         horizontal = (y1 == y2)
-        start, stop = (x1, x2) if horizontal else (y1, y2)
+        start, stop = (x1, x2) if horizontal else (y1 + RING_PITCH // 2, y2 - RING_PITCH // 2)
         for cut, size, gap in (("licon", LICON, RING_PITCH - LICON), ("mcon", MCON, RING_PITCH - MCON)):
             for position in cut_row(start, stop, size, gap):
                 if horizontal:
@@ -317,6 +318,7 @@ def guard_ring(canvas: Canvas, inner: db.Box, kind: str, net: str) -> Drawn:
     tie_x = inner.left - half
     tie_y = inner.top + half
     canvas.centred("via1", tie_x, tie_y, VIA1, VIA1)
+    canvas.centred("met1", tie_x, tie_y, PAD, PAD)
     box = outer.enlarged(NWELL_TAP, NWELL_TAP) if kind == "n" else outer.enlarged(IMPLANT, IMPLANT)
     return Drawn(box, [Terminal(net, tie_x, tie_y, up=True)])
 
