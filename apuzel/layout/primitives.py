@@ -150,8 +150,9 @@ def finger_array(canvas: Canvas, x0: int, y0: int, channel: str, w: int, l: int,
     Device 0 has its gate bar above the diffusion and its drain strap on met1 above that.
     Device 1, if any, has its gate bar below and its drain strap on met2 just above the diffusion.
     """
+    if w < nm(kit.RULES["difftap.2"]) or l < nm(kit.RULES["poly.1a"]):
+        raise ValueError(f"finger {w} nm by {l} nm is below the kit's least transistor")
     nf = len(owners)
-    pitch = l + SD_INNER
     top = y0 + w
 
     # regions and gates
