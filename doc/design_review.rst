@@ -18,11 +18,12 @@ compares against.
 
 Steps are those of "Apuzel architecture", section 10. Step 1 builds the OTA
 ``hpf1_ota`` from ``design/hpf1.yaml`` as a schematic and a layout, the
-guard-ring check in ``tests/test_guard_ring.py``, and the OTA operating-point
-deck ``benches/ota_op.sp``, which ``tests/test_schematic.py`` runs at tt on
-the schematic. The filter benches (loop, step, coef and pole) are built in
-step 3 and none of them exists yet. A row whose test is not built yet says
-so and names the step that builds it.
+guard-ring check with its tests in ``tests/test_guard_ring.py``, and the OTA
+operating-point deck ``benches/ota_op.sp``, which ``signoff/hpf1.toml`` names
+as the bench ota_op. No row of the specification reads the figures of that
+deck. The filter benches (loop, step, coef and pole) are built in step 3 and
+none of them exists yet. A row whose test is not built yet says so and names
+the step that builds it.
 
 2 Findings of the first review
 ==============================
@@ -59,10 +60,14 @@ plan" (sections R1 to R9) with its failing case, severity, fix and cover.
        near 0.35 V and NMOS summing-node switches. The signal switches are
        sized at ss and -40 C over their whole swing, LVT devices are
        allowed, and the sizer reads Ron tables.
-     - Step 1 writes the OTA schematic with the PMOS pair in its own n-well,
-       and ``tests/test_schematic.py`` runs its operating point at tt only.
-       The rest is not built yet. Step 2 (gm/ID tables and switch Ron
-       tables) adds the test of the Ron tables against a direct ngspice run.
+     - The OTA of step 1 ties the body of its PMOS pair to the tail node, so
+       that the pair has an n-well of its own. ``tests/test_design.py``
+       checks those bodies in the device list, and ``tests/test_schematic.py``
+       checks the netlist against that list. The OTA deck prints the least
+       saturation margin of the core, the tail included, as sat_margin_mv,
+       which no row judges yet. The rest is not built yet. Step 2 (gm/ID
+       tables and switch Ron tables) adds the test of the Ron tables against
+       a direct ngspice run.
        The settling row at ss_cold on the extracted netlist comes with the
        step bench of step 3 and the extracted sign-off of step 7, with the
        extensions of section 3, cases 1 and 2.
@@ -101,9 +106,9 @@ plan" (sections R1 to R9) with its failing case, severity, fix and cover.
        cannot fail (section 3, case 4), so the check compares the OTA
        outputs instead. The OTA deck of step 1 already does so for the OTA
        alone, and prints as hold_error_mv the larger distance of outp and
-       outn at the held operating point from their transient values. Step 3
-       adds a leaky fixture node, which must pass on the inductor and fail
-       on a 1 TOhm resistor.
+       outn at the held operating point from their transient values, which
+       no row judges yet. Step 3 adds a leaky fixture node, which must pass
+       on the inductor and fail on a 1 TOhm resistor.
    * - R6
      - A capacitor-ratio error d and an incomplete transfer e each move
        1 - p by about 2d and 2e whatever A0 is, so the leak-ratio window
@@ -118,7 +123,8 @@ plan" (sections R1 to R9) with its failing case, severity, fix and cover.
    * - R7
      - Eleven corners of four benches with 30 samples on two rows and the
        fault runs take 52 to over 100 minutes at one minute a run, against
-       60 minutes for the whole of CI.
+       the 60 minutes that "Apuzel architecture", section 6, allows the
+       whole of CI.
      - high
      - dc_gain is read from the coef bench, only gain_coefficient carries
        samples, a bench run averages under 20 s, and ``.ci/run`` is timed on
@@ -156,7 +162,8 @@ The second review raised four cases against the plan, and all four hold.
 Each was worked from the circuit values that it states, and case 3 from the
 charge balance of section 4. The following table gives each case with the
 rule that the project adopts and the bench that covers it. Every bench named
-here is built in step 3 and none exists yet.
+here is built in step 3, except the noise bench of step 4, and none exists
+yet.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,179 @@
+# ------------------------------------------------------------------------
+# test_design.py    tests of the design file and the OTA device list
+# ------------------------------------------------------------------------
+
+import copy
+from pathlib import Path
+
+import pytest
+
+from apuzel import cli, design, kit, ota
+
+ROOT   = Path(__file__).resolve().parents[1]
+CASES  = Path(__file__).parent / "cases"
+DESIGN = ROOT / design.DESIGN
+
+
+@pytest.fixture(scope="module")
+def committed():
+    return design.load(DESIGN)
+
+
+@pytest.fixture
+def edited(committed):
+    return copy.deepcopy(committed)
+
+
+# ---------------------------------------------------------------- design file
+def test_committed_design_loads(committed):
+    sizes = committed["ota"]["devices"]
+    assert {key for _, key, *_ in ota.MOS_TABLE} <= set(sizes)
+    assert {key for _, key, *_ in ota.MIM_TABLE} <= set(committed["ota"]["capacitors"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="absent.yaml"):
+        design.load(tmp_path / "absent.yaml")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(Exception, match="design_garbled.yaml"):
+        design.load(CASES / "design_garbled.yaml")
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the YAML parser's error is no ValueError, so "
+                                        "apuzel schematics ends in a traceback, not its own message")
+def test_garbled_file_fails_cleanly_at_the_command_line(tmp_path, capsys):
+    code = cli.main(["--design", str(CASES / "design_garbled.yaml"), "schematics",
+                     "--xschem", str(tmp_path / "xschem"), "--spice", str(tmp_path / "spice")])
+    assert code == 1
+    assert "design_garbled.yaml" in capsys.readouterr().err
+
+
+def test_design_without_ota_fails():
+    with pytest.raises(ValueError, match="no ota section"):
+        design.load(CASES / "design_without_ota.yaml")
+
+
+def test_design_that_is_a_list_fails(tmp_path):
+    path = tmp_path / "list.yaml"
+    path.write_text("- ota\n- devices\n")
+    with pytest.raises(ValueError, match="no ota section"):
+        design.load(path)
+
+
+# ---------------------------------------------------------------- devices
+def test_device_counts(committed):
+    mos, mim = ota.devices(committed)
+    assert len(mos) == 34
+    assert len(mim) == 4
+    assert len({m.name for m in mos + mim}) == 38
+
+
+def test_sizes_follow_the_design(committed):
+    sizes = committed["ota"]["devices"]
+    mos, _ = ota.devices(committed)
+    for name, key, *_ in ota.MOS_TABLE:
+        device = next(m for m in mos if m.name == name)
+        assert device.w  == sizes[key]["w"]
+        assert device.l  == sizes[key]["l"]
+        assert device.nf == sizes[key]["nf"]
+        assert device.total_width == pytest.approx(sizes[key]["w"] * sizes[key]["nf"])
+
+
+def test_kit_models(committed):
+    mos, _ = ota.devices(committed)
+    assert {m.kit_model for m in mos} <= {kit.NFET, kit.PFET, kit.NFET_LVT, kit.PFET_LVT}
+    assert next(m for m in mos if m.name == "MINP").kit_model == kit.PFET
+
+
+def test_input_pair_is_pmos_on_its_own_well(committed):
+    mos, _ = ota.devices(committed)
+    pair = [m for m in mos if m.group == "pair"]
+    assert [m.name for m in pair] == ["MINP", "MINN"]
+    for device in pair:
+        assert device.channel == "p"
+        assert device.b == device.s == "tail"
+    assert all(m.b == "vdd" for m in mos if m.channel == "p" and m.group != "pair")
+
+
+def test_missing_device_group_fails(edited):
+    del edited["ota"]["devices"]["sink"]
+    with pytest.raises(KeyError, match="sink"):
+        ota.devices(edited)
+
+
+def test_missing_capacitor_fails(edited):
+    del edited["ota"]["capacitors"]["refresh"]
+    with pytest.raises(KeyError, match="refresh"):
+        ota.devices(edited)
+
+
+def test_ota_without_devices_fails(edited):
+    del edited["ota"]["devices"]
+    with pytest.raises(KeyError, match="devices"):
+        ota.devices(edited)
+
+
+def test_unknown_model_fails(edited):
+    edited["ota"]["devices"]["tail"]["model"] = "pfet_03v3"
+    with pytest.raises(ValueError, match="pfet_03v3"):
+        ota.devices(edited)
+
+
+def test_full_kit_name_as_model_fails(edited):
+    edited["ota"]["devices"]["tail"]["model"] = kit.PFET
+    with pytest.raises(ValueError, match="unknown model"):
+        ota.devices(edited)
+
+
+def test_lvt_switch_is_accepted(edited):
+    edited["ota"]["devices"]["switch_n"]["model"] = "nfet_01v8_lvt"
+    mos, _ = ota.devices(edited)
+    assert next(m for m in mos if m.name == "MC1VN").kit_model == kit.NFET_LVT
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a group may take a model of the wrong "
+                                        "channel, which puts an nfet on the vdd body")
+def test_wrong_channel_fails(edited):
+    edited["ota"]["devices"]["tail"]["model"] = "nfet_01v8"
+    with pytest.raises(ValueError, match="tail"):
+        ota.devices(edited)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a fractional finger count is cut to a whole "
+                                        "one without a word")
+def test_fractional_finger_count_fails(edited):
+    edited["ota"]["devices"]["input"]["nf"] = 40.5
+    with pytest.raises(ValueError, match="input"):
+        ota.devices(edited)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a zero or negative width, length or finger "
+                                        "count is accepted")
+@pytest.mark.parametrize("key, value", [("w", 0.0), ("l", -0.15), ("nf", 0)])
+def test_size_that_is_not_positive_fails(edited, key, value):
+    edited["ota"]["devices"]["pcas"][key] = value
+    with pytest.raises(ValueError, match="pcas"):
+        ota.devices(edited)
+
+
+# ---------------------------------------------------------------- nets
+def test_nets_hold_every_port(committed):
+    assert set(ota.PORTS) <= set(ota.nets(committed))
+
+
+def test_nets_hold_every_terminal_once(committed):
+    mos, mim = ota.devices(committed)
+    terminals = {net for m in mos for net in (m.d, m.g, m.s, m.b)}
+    terminals |= {net for c in mim for net in (c.top, c.bottom)}
+    names = ota.nets(committed)
+    assert len(names) == len(set(names))
+    assert set(names) == terminals | set(ota.PORTS)
+
+
+def test_every_port_is_wired(committed):
+    mos, mim = ota.devices(committed)
+    terminals = {net for m in mos for net in (m.d, m.g, m.s, m.b)}
+    terminals |= {net for c in mim for net in (c.top, c.bottom)}
+    assert set(ota.PORTS) <= terminals
