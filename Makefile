@@ -13,11 +13,27 @@ LAYOUT_SOURCES    = $(wildcard apuzel/layout/*.py) apuzel/ota.py apuzel/kit.py a
 SPICE = $(CELLS:%=build/spice/%.spice)
 GDS   = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all views schematics layout signoff check-rings test clean
+TABLES = build/gmid/index.json
+GMID_SOURCES = $(wildcard apuzel/gmid/*.py) apuzel/kit.py
+
+.PHONY: all views tables tables-summary tables-speed schematics layout signoff check-rings test clean
 
 all: signoff
 
 views: schematics layout
+
+# ---------------------------------------------------------------- tables
+# One ngspice run a corner and temperature, as many at once as there are cores
+tables: $(TABLES)
+
+$(TABLES): $(GMID_SOURCES)
+	$(APUZEL) tables
+
+tables-summary: $(TABLES)
+	$(APUZEL) tables-summary
+
+tables-speed:
+	$(APUZEL) tables-speed
 
 # ---------------------------------------------------------------- schematics
 schematics: $(SPICE)

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from apuzel import design
+from apuzel import design, kit
 
 
 def schematics(args) -> int:
@@ -25,6 +25,28 @@ def layout(args) -> int:
     return 0
 
 
+def tables(args) -> int:
+    from apuzel.gmid import build
+
+    selection = args.corner.split(",") if args.corner else None
+    build.build(Path(args.out), jobs=args.jobs, selection=selection, kit_name=args.kit)
+    return 0
+
+
+def tables_summary(args) -> int:
+    from apuzel.gmid import build
+
+    build.summary(Path(args.out))
+    return 0
+
+
+def tables_speed(args) -> int:
+    from apuzel.gmid import build
+
+    build.compare(Path(args.out) / "speed")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="apuzel")
     parser.add_argument("--design", default=str(design.DESIGN))
@@ -38,6 +60,21 @@ def main(argv=None) -> int:
     step = steps.add_parser("layout", help="draw the layouts")
     step.add_argument("--gds", default="build/gds")
     step.set_defaults(run=layout)
+
+    step = steps.add_parser("tables", help="build the device and switch tables of every corner")
+    step.add_argument("--out", default="build/gmid")
+    step.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs, the cores by default")
+    step.add_argument("--corner", default="", help="comma-separated table corners, all by default")
+    step.add_argument("--kit", default=kit.KIT_NAME)
+    step.set_defaults(run=tables)
+
+    step = steps.add_parser("tables-summary", help="print the worst switch resistance at every corner")
+    step.add_argument("--out", default="build/gmid")
+    step.set_defaults(run=tables_summary)
+
+    step = steps.add_parser("tables-speed", help="time one library load against a run per point")
+    step.add_argument("--out", default="build/gmid")
+    step.set_defaults(run=tables_speed)
 
     args = parser.parse_args(argv)
     try:

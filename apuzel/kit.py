@@ -28,6 +28,13 @@ def model_library(kit: str = KIT_NAME) -> Path:
     return path
 
 
+def spice_init(kit: str = KIT_NAME) -> Path:
+    path = kit_dir(kit) / "libs.tech" / "combined" / "spinit"
+    if not path.is_file():
+        raise FileNotFoundError(f"ngspice set-up missing: {path}")
+    return path
+
+
 def xschem_rc(kit: str = KIT_NAME) -> Path:
     path = kit_dir(kit) / "libs.tech" / "xschem" / "xschemrc"
     if not path.is_file():
