@@ -28,6 +28,13 @@ def test_model_library_found():
     assert path.is_relative_to(kit.kit_dir())
 
 
+def test_spice_init_found():
+    path = kit.spice_init()
+    assert path.is_file()
+    assert path.is_relative_to(kit.kit_dir())
+    assert "ngbehavior" in path.read_text()
+
+
 def test_xschem_rc_found():
     path = kit.xschem_rc()
     assert path.is_file()
@@ -46,6 +53,8 @@ def test_unknown_kit_fails():
         kit.model_library("nokit")
     with pytest.raises(FileNotFoundError, match="nokit"):
         kit.xschem_rc("nokit")
+    with pytest.raises(FileNotFoundError, match="nokit"):
+        kit.spice_init("nokit")
 
 
 def test_empty_kit_folder_fails(tmp_path, monkeypatch):
@@ -55,6 +64,8 @@ def test_empty_kit_folder_fails(tmp_path, monkeypatch):
         kit.model_library()
     with pytest.raises(FileNotFoundError, match="xschem set-up missing"):
         kit.xschem_rc()
+    with pytest.raises(FileNotFoundError, match="ngspice set-up missing"):
+        kit.spice_init()
 
 
 # ---------------------------------------------------------------- rules
