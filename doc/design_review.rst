@@ -21,9 +21,10 @@ Steps are those of "Apuzel architecture", section 10. Step 1 builds the OTA
 guard-ring check with its tests in ``tests/test_guard_ring.py``, and the OTA
 operating-point deck ``benches/ota_op.sp``, which ``signoff/hpf1.toml`` names
 as the bench ota_op. No row of the specification reads the figures of that
-deck. The filter benches (loop, step, coef and pole) are built in step 3 and
-none of them exists yet. A row whose test is not built yet says so and names
-the step that builds it.
+deck. Step 2 builds the device and switch tables of every corner, which
+"Device and switch tables" describes. The filter benches (loop, step, coef
+and pole) are built in step 3 and none of them exists yet. A row whose test
+is not built yet says so and names the step that builds it.
 
 2 Findings of the first review
 ==============================
@@ -65,9 +66,14 @@ plan" (sections R1 to R9) with its failing case, severity, fix and cover.
        checks those bodies in the device list, and ``tests/test_schematic.py``
        checks the netlist against that list. The OTA deck prints the least
        saturation margin of the core, the tail included, as sat_margin_mv,
-       which no row judges yet. The rest is not built yet. Step 2 (gm/ID
-       tables and switch Ron tables) adds the test of the Ron tables against
-       a direct ngspice run.
+       which no row judges yet. Step 2 (gm/ID tables and switch Ron tables)
+       builds the Ron tables of the nfet, pfet and transmission-gate switches
+       in the regular and LVT flavours at all 15 table corners.
+       ``tests/test_gmid.py`` checks the regular gate at 1.0 V at ss and
+       -40 C against a direct ngspice run that forces a current through it,
+       checks both devices at the rails against the device tables, and
+       checks that the dead zone shows at ss and -40 C. "Device and switch
+       tables", section 4, gives it as 208.5 kOhm·um at 1.01 V.
        The settling row at ss_cold on the extracted netlist comes with the
        step bench of step 3 and the extracted sign-off of step 7, with the
        extensions of section 3, cases 1 and 2.

@@ -19,7 +19,7 @@ The project needs the following tools on PATH and the kit sky130A under $PDK_ROO
 |---|---|
 | signoff | DRC, LVS, extraction and the benches at every corner; the project's sign-off |
 | xschem | netlisting the generated schematics |
-| ngspice | simulation |
+| ngspice | simulation, and the device and switch tables |
 | magic, netgen, klayout | used by signoff for extraction, LVS and DRC |
 | python3 (3.11) | the package and its tests |
 
@@ -35,16 +35,20 @@ Each step is a make target that reads the output of the step before it.
 
 | Target | Reads | Writes |
 |---|---|---|
+| make tables | the kit's models | build/gmid/CORNER.npz, one file for each of 15 corners |
 | make schematics | design/hpf1.yaml | xschem/*.sch, xschem/*.sym, build/spice/*.spice |
 | make layout | design/hpf1.yaml | build/gds/*.gds |
 | make signoff | the views | build/signoff/hpf1/report.json |
 | make check-rings | build/gds/hpf1_ota.gds | the guard-ring report on standard output |
 | make test | the sources | the test report |
 
-`make` runs the schematics, the layout and the sign-off. The gm/ID tables and the sizer are not built yet, so design/hpf1.yaml holds a hand-chosen first sizing.
+`make` runs the schematics, the layout and the sign-off. `make tables` is run on its own, since nothing that `make` builds reads the tables yet. Its build time on eight and on two cores is given in "Device and switch tables", section 6. The sizer is not built yet, so design/hpf1.yaml holds a hand-chosen first sizing.
+
+`make tables-summary` prints the worst switch resistance over the signal swing at every corner from the built tables. `make tables-speed` times one library load against one ngspice run for each bias point.
 
 ## 5. Documents
 
 | Document | Content |
 |---|---|
 | doc/design_review.rst | the review findings, their fixes and the tests that cover them |
+| doc/gmid_tables.rst | the device and switch tables, their checks and their build time |
