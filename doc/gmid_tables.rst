@@ -225,7 +225,8 @@ with a missing entry, a wrong shape or a value that is not a number, a table
 under another corner's name, the kit name nokit, a missing ngspice, an error
 in an ngspice log and a missing or cut raw file. The worst switch level is
 picked from unequal values in both orders and from windows that end just
-before and at the worst level.
+before and at the worst level. The speed comparison of section 6 also runs on
+four nfet points at tt and 27 C.
 
 6 Build time and speed-up
 =========================

@@ -375,6 +375,15 @@ def test_uneven_sweep_grid_fails(tmp_path):
         sweep.table_deck("tt", 27, tmp_path / "models.spice", uneven)
 
 
+def test_speed_comparison_runs_both_ways(tmp_path):
+    out = io.StringIO()
+    result = build.compare(tmp_path / "speed", TINY, channels=("nfet",), out=out)
+    assert result["points"] == 4
+    assert result["speed_up"] > 1
+    assert result["worst_error"] < 1e-6
+    assert "speed-up" in out.getvalue()
+
+
 def test_summary_without_every_corner_fails(folder):
     with pytest.raises(table.TableError, match="table missing: .*tt_cold.npz"):
         build.summary(folder, out=io.StringIO())

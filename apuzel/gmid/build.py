@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------
 
 import json
+import math
 import os
 import shutil
 import sys
@@ -138,7 +139,7 @@ SUBSET = sweep.Grid(
 
 
 def compare(folder: Path, grid: sweep.Grid = SUBSET, process: str = "tt", temp: int = 27,
-            out=sys.stdout) -> dict:
+            channels: tuple = tuple(sweep.CHANNELS), out=sys.stdout) -> dict:
     """Time one library load for a subset of points against one run per point."""
     folder = Path(folder)
     start = time.monotonic()
@@ -146,7 +147,7 @@ def compare(folder: Path, grid: sweep.Grid = SUBSET, process: str = "tt", temp: 
     once = time.monotonic() - start
 
     points = [(channel, li, bi, di, gi)
-              for channel in sweep.CHANNELS
+              for channel in channels
               for li in range(len(grid.l)) for bi in range(len(grid.vsb))
               for di in range(len(grid.vds)) for gi in range(len(grid.vgs))]
     start = time.monotonic()
@@ -155,8 +156,12 @@ def compare(folder: Path, grid: sweep.Grid = SUBSET, process: str = "tt", temp: 
         single = sweep.measure_point(process, temp, channel, grid.l[li], grid.vgs[gi],
                                      grid.vds[di], grid.vsb[bi], folder / "point")
         for q in ("id", "gm", "gds", "cgg"):
-            stored = devices[channel][q][li, bi, di, gi]
-            worst_error = max(worst_error, abs(single[q] / stored - 1))
+            stored = float(devices[channel][q][li, bi, di, gi])
+            scale = max(abs(stored), abs(single[q]))
+            error = abs(single[q] - stored) / scale if scale > 0 else 0.0
+            if not math.isfinite(error):
+                raise sweep.SweepError(f"{channel} {q} is not a number at point {li, bi, di, gi}")
+            worst_error = max(worst_error, error)
     each = time.monotonic() - start
     shutil.rmtree(folder, ignore_errors=True)
 

@@ -132,6 +132,12 @@ def _header(title: str, process: str, temp: float, library: Path) -> list[str]:
     ]
 
 
+def _control(commands: list[str]) -> list[str]:
+    """A control block on one thread that writes binary raw files."""
+    head = ["", ".control", "set num_threads = 1", "set filetype = binary"]
+    return head + commands + ["quit", ".endc", ".end"]
+
+
 def _values(grid_values: tuple) -> str:
     return " ".join(f"{v:g}" for v in grid_values)
 
@@ -191,11 +197,7 @@ def table_deck(process: str, temp: float, library: Path, grid: Grid = GRID) -> s
     # ---------------------------------------------------------- analyses
     vgs, vds = grid.vgs, grid.vds
     switch_currents = " ".join(f"vstep_{s}_{f}#branch" for f in FLAVOURS for s in SWITCHES)
-    control = [
-        "",
-        ".control",
-        "set num_threads = 1",
-        "set filetype = binary",
+    control = _control([
         "set appendwrite",
         "",
         f"dc vgs {vgs[0]:g} {vgs[-1]:g} {vgs_step:g} vds {vds[0]:g} {vds[-1]:g} {vds_step:g}",
@@ -221,10 +223,7 @@ def table_deck(process: str, temp: float, library: Path, grid: Grid = GRID) -> s
         f"save {switch_currents}",
         f"dc vsig {SIGNAL[0]:g} {SIGNAL[-1]:g} {SIGNAL[1] - SIGNAL[0]:g}",
         "write switches.raw",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    ])
     return "\n".join(lines + control) + "\n"
 
 
@@ -241,22 +240,17 @@ def point_deck(process: str, temp: float, library: Path, channel: str, l: float,
         f"vbs  b    0  dc {-sign * vsb:g}",
         "hn   out  0  vds 1",
         _instance("m0", "d", "g", "0", "b", model, l),
-        "",
-        ".control",
-        "set num_threads = 1",
-        "set filetype = binary",
-        "op",
     ]
-    lines += [f"let p_{p} = @{path}[{p}]" for p in PARAMETERS]
-    lines += [
-        "write point_op.raw " + " ".join(f"p_{p}" for p in PARAMETERS),
-        f"noise v(out) vds lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g} 1",
-        "setplot noise1",
-        "write point_noise.raw",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    lines += _control(
+        ["op"]
+        + [f"let p_{p} = @{path}[{p}]" for p in PARAMETERS]
+        + [
+            "write point_op.raw " + " ".join(f"p_{p}" for p in PARAMETERS),
+            f"noise v(out) vds lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g} 1",
+            "setplot noise1",
+            "write point_noise.raw",
+        ]
+    )
     return "\n".join(lines) + "\n"
 
 
@@ -270,18 +264,11 @@ def switch_point_deck(process: str, temp: float, library: Path, switch: str, fla
         f"ipush 0    out  dc {current:g}",
     ]
     lines += _switch(switch, flavour, "out", "sig")
-    lines += [
-        "",
-        ".control",
-        "set num_threads = 1",
-        "set filetype = binary",
+    lines += _control([
         "op",
         f"let ron_w = (v(out) - v(sig)) / {current:g} * {FINGER_WIDTH:g}",
         "write switch_point.raw ron_w",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    ])
     return "\n".join(lines) + "\n"
 
 

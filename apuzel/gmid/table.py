@@ -11,8 +11,8 @@ import numpy as np
 
 from apuzel.gmid import sweep
 
-TABLES  = Path("build/gmid")
-FORMAT  = 1
+TABLES    = Path("build/gmid")
+FORMAT    = 1
 GRID_AXES = ("l", "vsb", "vds", "vgs")
 
 
