@@ -86,10 +86,11 @@ two voltages are per um of width.
      - threshold and saturation voltages
 
 The slopes and capacitances are those of the intrinsic device. The kit's
-subcircuits add a source and a drain resistance of 0.028 squares of
-89.1/w + 443.5 Ohm on the nfet and 361/w + 1489 Ohm on the pfet, with w in
-um, which is about 65 and 220 Ohm·um on each side at w = 5 um. The switch
-tables include them.
+subcircuits add a source and a drain resistance of 0.14/w squares each, at
+89.1/w + 443.5 Ohm a square on the nfet and 361/w + 1489 Ohm on the pfet,
+with w the finger width in um. At w = 5 um that is about 65 Ohm·um on each
+side of the nfet and 220 Ohm·um on each side of the pfet. The switch tables
+include them.
 
 3 Lookup
 ========
