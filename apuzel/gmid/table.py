@@ -71,7 +71,7 @@ class Tables:
         if weight == 0.0:
             return at_lower
         at_upper = self._at_gm_id(channel, block, upper, gm_id, vds, vsb)
-        return {q: at_lower[q] * (1.0 - weight) + at_upper[q] * weight for q in at_lower}
+        return {q: _mix(at_lower[q], at_upper[q], weight) for q in at_lower}
 
     def gm_id_range(self, channel: str, l: float, vds: float, vsb: float) -> tuple:
         """Least and greatest gm/ID that a length grid point holds at VDS and VSB."""
@@ -130,12 +130,9 @@ class Tables:
         curves = {}
         for q in sweep.QUANTITIES:
             array = block[q][li]
-            near = array[b0, d0] if td == 0.0 else array[b0, d0] * (1 - td) + array[b0, d1] * td
-            if tb == 0.0:
-                curves[q] = near
-            else:
-                far = array[b1, d0] if td == 0.0 else array[b1, d0] * (1 - td) + array[b1, d1] * td
-                curves[q] = near * (1 - tb) + far * tb
+            near = _mix(array[b0, d0], array[b0, d1], td)
+            far = _mix(array[b1, d0], array[b1, d1], td)
+            curves[q] = _mix(near, far, tb)
         curves["vgs"] = self._axis("vgs")
         return curves
 
@@ -164,6 +161,11 @@ class Tables:
         out = {q: float(np.interp(gm_id, ratio, curves[q][indices])) for q in curves}
         out["gm_id"] = float(gm_id)
         return out
+
+
+def _mix(a, b, weight: float):
+    # A zero weight returns a itself, so that grid points come back exactly.
+    return a if weight == 0.0 else a * (1.0 - weight) + b * weight
 
 
 def worst(signal: np.ndarray, ron_w: np.ndarray, low: float, high: float) -> tuple:
