@@ -6,6 +6,7 @@ import copy
 from pathlib import Path
 
 import pytest
+import yaml
 
 from apuzel import cli, design, kit, ota
 
@@ -37,12 +38,22 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_file_fails():
-    with pytest.raises(Exception, match="design_garbled.yaml"):
+    with pytest.raises(ValueError, match="design_garbled.yaml"):
         design.load(CASES / "design_garbled.yaml")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the YAML parser's error is no ValueError, so "
-                                        "apuzel schematics ends in a traceback, not its own message")
+def test_garbled_file_error_gives_the_line():
+    with pytest.raises(ValueError, match=r"at line 8, column 1"):
+        design.load(CASES / "design_garbled.yaml")
+
+
+def test_file_that_is_no_text_fails(tmp_path):
+    path = tmp_path / "binary.yaml"
+    path.write_bytes(b"ota: \xff\xfe\n")
+    with pytest.raises(ValueError, match="binary.yaml"):
+        design.load(path)
+
+
 def test_garbled_file_fails_cleanly_at_the_command_line(tmp_path, capsys):
     code = cli.main(["--design", str(CASES / "design_garbled.yaml"), "schematics",
                      "--xschem", str(tmp_path / "xschem"), "--spice", str(tmp_path / "spice")])
@@ -59,6 +70,22 @@ def test_design_that_is_a_list_fails(tmp_path):
     path = tmp_path / "list.yaml"
     path.write_text("- ota\n- devices\n")
     with pytest.raises(ValueError, match="no ota section"):
+        design.load(path)
+
+
+def test_bad_size_in_a_file_names_file_and_group(edited, tmp_path):
+    edited["ota"]["devices"]["input"]["nf"] = 40.5
+    path = tmp_path / "fractional.yaml"
+    path.write_text(yaml.safe_dump(edited))
+    with pytest.raises(ValueError, match=r"fractional\.yaml: OTA device group 'input'"):
+        design.load(path)
+
+
+def test_missing_group_in_a_file_names_file_and_group(edited, tmp_path):
+    del edited["ota"]["devices"]["sink"]
+    path = tmp_path / "sinkless.yaml"
+    path.write_text(yaml.safe_dump(edited))
+    with pytest.raises(KeyError, match=r"sinkless\.yaml: .*'sink'"):
         design.load(path)
 
 
@@ -133,28 +160,63 @@ def test_lvt_switch_is_accepted(edited):
     assert next(m for m in mos if m.name == "MC1VN").kit_model == kit.NFET_LVT
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a group may take a model of the wrong "
-                                        "channel, which puts an nfet on the vdd body")
 def test_wrong_channel_fails(edited):
     edited["ota"]["devices"]["tail"]["model"] = "nfet_01v8"
     with pytest.raises(ValueError, match="tail"):
         ota.devices(edited)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a fractional finger count is cut to a whole "
-                                        "one without a word")
+@pytest.mark.parametrize("key, model", [
+    ("input",    "nfet_01v8"),
+    ("bias_pd",  "nfet_01v8_lvt"),
+    ("sink",     "pfet_01v8"),
+    ("switch_n", "pfet_01v8_lvt"),
+])
+def test_wrong_channel_fails_on_either_body(edited, key, model):
+    edited["ota"]["devices"][key]["model"] = model
+    with pytest.raises(ValueError, match=f"'{key}' has .*-channel model '{model}'"):
+        ota.devices(edited)
+
+
 def test_fractional_finger_count_fails(edited):
     edited["ota"]["devices"]["input"]["nf"] = 40.5
     with pytest.raises(ValueError, match="input"):
         ota.devices(edited)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a zero or negative width, length or finger "
-                                        "count is accepted")
+def test_whole_float_finger_count_is_accepted(edited):
+    edited["ota"]["devices"]["input"]["nf"] = 40.0
+    mos, _ = ota.devices(edited)
+    device = next(m for m in mos if m.name == "MINP")
+    assert device.nf == 40
+    assert isinstance(device.nf, int)
+
+
 @pytest.mark.parametrize("key, value", [("w", 0.0), ("l", -0.15), ("nf", 0)])
 def test_size_that_is_not_positive_fails(edited, key, value):
     edited["ota"]["devices"]["pcas"][key] = value
     with pytest.raises(ValueError, match="pcas"):
+        ota.devices(edited)
+
+
+@pytest.mark.parametrize("key, value", [("w", "wide"), ("l", float("nan")), ("nf", True)])
+def test_size_that_is_no_number_fails(edited, key, value):
+    edited["ota"]["devices"]["pcas"][key] = value
+    with pytest.raises(ValueError, match="'pcas' has"):
+        ota.devices(edited)
+
+
+@pytest.mark.parametrize("key", ["model", "w", "l", "nf"])
+def test_group_without_a_field_fails(edited, key):
+    del edited["ota"]["devices"]["ncas"][key]
+    with pytest.raises(KeyError, match=f"'ncas' gives no {key}"):
+        ota.devices(edited)
+
+
+@pytest.mark.parametrize("key, value", [("w", 0.0), ("l", -8.0)])
+def test_capacitor_that_is_not_positive_fails(edited, key, value):
+    edited["ota"]["capacitors"]["sense"][key] = value
+    with pytest.raises(ValueError, match="sense"):
         ota.devices(edited)
 
 

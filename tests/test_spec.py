@@ -81,11 +81,24 @@ def test_garbled_file_fails():
         spec.load(CASES / "limits_garbled.toml")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: spec.load passes on the TOML parser's error, "
-                                        "which gives the line but not the file")
 def test_garbled_file_error_names_the_file():
     with pytest.raises(ValueError, match="limits_garbled.toml"):
         spec.load(CASES / "limits_garbled.toml")
+
+
+def test_file_that_is_no_text_fails(tmp_path):
+    path = tmp_path / "binary.limits.toml"
+    path.write_bytes(b"kind = \"\xff\xfe\"\n")
+    with pytest.raises(ValueError, match="binary.limits.toml"):
+        spec.load(path)
+
+
+def test_corner_as_a_single_table_fails(tmp_path):
+    path = tmp_path / "single.limits.toml"
+    path.write_text((CASES / "limits_row_without_limit.toml").read_text()
+                    .replace("[[corner]]", "[corner]"))
+    with pytest.raises(ValueError, match=r"single\.limits\.toml: corner is no array of tables"):
+        spec.load(path)
 
 
 def test_file_without_corner_fails():
@@ -93,22 +106,48 @@ def test_file_without_corner_fails():
         spec.load(CASES / "limits_without_corner.toml")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a corner without vdd ends in a bare KeyError "
-                                        "that names neither the file nor the corner")
 def test_corner_without_vdd_fails_naming_the_file():
     with pytest.raises(ValueError, match="limits_corner_without_vdd.toml"):
         spec.load(CASES / "limits_corner_without_vdd.toml")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a row with neither min nor max is read "
-                                        "as a row that judges nothing")
+def test_corner_without_vdd_fails_naming_the_corner():
+    with pytest.raises(ValueError, match="corner 'tt' gives no vdd"):
+        spec.load(CASES / "limits_corner_without_vdd.toml")
+
+
+def test_corner_with_a_text_vdd_fails(tmp_path):
+    path = tmp_path / "text_vdd.limits.toml"
+    path.write_text((CASES / "limits_unknown_corner.toml").read_text()
+                    .replace("vdd     = 1.8", 'vdd     = "1.8"'))
+    with pytest.raises(ValueError, match=r"text_vdd\.limits\.toml: corner 'tt' has vdd '1\.8'"):
+        spec.load(path)
+
+
 def test_row_without_limit_fails():
     with pytest.raises(ValueError, match="dc_gain"):
         spec.load(CASES / "limits_row_without_limit.toml")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a row may name a corner that the file "
-                                        "does not hold")
+@pytest.mark.parametrize("line, minimum, maximum", [
+    ("min = 50",  50,   None),
+    ("max = 250", None, 250),
+])
+def test_row_with_one_limit_is_read(tmp_path, line, minimum, maximum):
+    path = tmp_path / "one_limit.limits.toml"
+    path.write_text((CASES / "limits_row_without_limit.toml").read_text() + line + "\n")
+    row = spec.load(path).row("dc_gain")
+    assert row.minimum == minimum
+    assert row.maximum == maximum
+
+
 def test_row_on_unknown_corner_fails():
     with pytest.raises(ValueError, match="tt_warm"):
         spec.load(CASES / "limits_unknown_corner.toml")
+
+
+def test_row_on_a_held_corner_is_read(tmp_path):
+    path = tmp_path / "held_corner.limits.toml"
+    path.write_text((CASES / "limits_unknown_corner.toml").read_text()
+                    .replace('corners = ["tt_warm"]', 'corners = ["tt"]'))
+    assert spec.load(path).row("pole_match").corners == ("tt",)
