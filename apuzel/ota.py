@@ -2,6 +2,7 @@
 # ota.py    device list of the folded-cascode OTA hpf1_ota
 # ------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass
 
 from apuzel import kit
@@ -76,10 +77,10 @@ MOS_TABLE = (
     # wide-swing bias
     ("MB1C",   "bias_nc",  "ibias", "vbnc",  "nb1",  "vss",  "nbias"),
     ("MB1",    "bias_n",   "nb1",   "ibias", "vss",  "vss",  "nbias"),
-    ("MB2",    "bias_n",   "vbp",   "ibias", "vss",  "vss",  "nbias"),
+    ("MB2C",   "bias_nc",  "vbp",   "vbnc",  "nb2",  "vss",  "nbias"),
+    ("MB2",    "bias_n",   "nb2",   "ibias", "vss",  "vss",  "nbias"),
     ("MB5",    "bias_nd",  "vbnc",  "vbnc",  "vss",  "vss",  "nbias"),
-    ("MB6C",   "bias_nc",  "vbpc",  "vbnc",  "nb6",  "vss",  "nbias"),
-    ("MB6",    "bias_n",   "nb6",   "ibias", "vss",  "vss",  "nbias"),
+    ("MB6",    "bias_n",   "vbpc",  "ibias", "vss",  "vss",  "nbias"),
     ("MB3",    "bias_p",   "pb3",   "vbp",   "vdd",  "vdd",  "pbias"),
     ("MB3C",   "bias_pc",  "vbp",   "vbpc",  "pb3",  "vdd",  "pbias"),
     ("MB4",    "bias_p",   "pb4",   "vbp",   "vdd",  "vdd",  "pbias"),
@@ -111,27 +112,80 @@ MIM_TABLE = (
 
 
 # ---------------------------------------------------------------- build
+def _body_channel(body: str) -> str:
+    # nfets sit on the p substrate, which is tied to vss. Every other body is an
+    # n-well, the input pair's own well on tail included, so it holds pfets.
+    return "n" if body == "vss" else "p"
+
+
+def _field(size: dict, name: str, owner: str):
+    if name not in size:
+        raise KeyError(f"{owner} gives no {name}")
+    return size[name]
+
+
+def _positive(size: dict, name: str, owner: str) -> float:
+    value = _field(size, name, owner)
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        number = math.nan
+    if isinstance(value, bool) or not 0 < number < math.inf:
+        raise ValueError(f"{owner} has {name} {value!r}, which is no positive number")
+    return number
+
+
+def _whole(size: dict, name: str, owner: str) -> int:
+    number = _positive(size, name, owner)
+    if not number.is_integer():
+        raise ValueError(f"{owner} has {name} {size[name]!r}, which is no whole number")
+    return int(number)
+
+
+def _table(ota: dict, name: str) -> dict:
+    if not isinstance(ota.get(name), dict):
+        raise KeyError(f"design's OTA section holds no {name}")
+    return ota[name]
+
+
+def _size(table: dict, key: str, owner: str) -> dict:
+    if key not in table:
+        raise KeyError(f"design holds no size for {owner}")
+    if not isinstance(table[key], dict):
+        raise ValueError(f"{owner} is no mapping of sizes")
+    return table[key]
+
+
 def devices(design: dict) -> tuple[list[Mos], list[Mim]]:
     ota = design["ota"]
-    sizes = ota["devices"]
-    plates = ota["capacitors"]
+    if not isinstance(ota, dict):
+        raise ValueError("design's OTA section is no mapping")
+    sizes = _table(ota, "devices")
+    plates = _table(ota, "capacitors")
 
+    # transistors
     mos = []
     for name, key, d, g, s, b, group in MOS_TABLE:
-        if key not in sizes:
-            raise KeyError(f"design holds no size for OTA device group {key!r}")
-        size = sizes[key]
-        if size["model"] not in MODELS:
-            raise ValueError(f"{key}: unknown model {size['model']!r}")
-        mos.append(Mos(name, size["model"], float(size["w"]), float(size["l"]), int(size["nf"]),
-                       d, g, s, b, group))
+        owner = f"OTA device group {key!r}"
+        size = _size(sizes, key, owner)
+        model = _field(size, "model", owner)
+        if not isinstance(model, str) or model not in MODELS:
+            raise ValueError(f"{owner} has unknown model {model!r}")
+        device = Mos(name, model, _positive(size, "w", owner), _positive(size, "l", owner),
+                     _whole(size, "nf", owner), d, g, s, b, group)
+        channel = _body_channel(b)
+        if device.channel != channel:
+            raise ValueError(f"{owner} has {device.channel}-channel model {model!r}, but its "
+                             f"device {name} sits on body {b!r}, which takes {channel}-channel models")
+        mos.append(device)
 
+    # capacitors
     mim = []
     for name, key, top, bottom in MIM_TABLE:
-        if key not in plates:
-            raise KeyError(f"design holds no size for OTA capacitor {key!r}")
-        plate = plates[key]
-        mim.append(Mim(name, float(plate["w"]), float(plate["l"]), top, bottom, "caps"))
+        owner = f"OTA capacitor {key!r}"
+        plate = _size(plates, key, owner)
+        mim.append(Mim(name, _positive(plate, "w", owner), _positive(plate, "l", owner),
+                       top, bottom, "caps"))
     return mos, mim
 
 

@@ -129,30 +129,49 @@ def edited_netlist(views, tmp_path: Path, old: str, new: str) -> Path:
     return path
 
 
+def device_line(views, name: str) -> str:
+    return next(line for line in views[1].read_text().splitlines() if line.startswith(name + " "))
+
+
 def test_check_fails_on_a_multiplier(views, committed, tmp_path):
-    path = edited_netlist(views, tmp_path, "W=200 nf=40 m=1\nXMINN", "W=200 nf=40 m=2\nXMINN")
+    line = device_line(views, "XMINP")
+    path = edited_netlist(views, tmp_path, line + "\n", line.replace(" m=1", " m=2") + "\n")
     with pytest.raises(ValueError, match="XMINP has m=2"):
         xschem.check_netlist(path, committed)
 
 
 def test_check_fails_without_a_multiplier(views, committed, tmp_path):
-    path = edited_netlist(views, tmp_path, "W=12 L=12 m=1\nXCC2", "W=12 L=12\nXCC2")
+    line = device_line(views, "XCC1")
+    path = edited_netlist(views, tmp_path, line + "\n", line.replace(" m=1", "") + "\n")
     with pytest.raises(ValueError, match="XCC1 has m=None"):
         xschem.check_netlist(path, committed)
 
 
+def tail_width(committed) -> float:
+    size = committed["ota"]["devices"]["tail"]
+    return size["w"] * size["nf"]
+
+
 def test_check_at_the_width_tolerance(views, committed, tmp_path):
-    inside = edited_netlist(views, tmp_path, "L=0.5 W=120 nf=24", "L=0.5 W=120.00001 nf=24")
+    line = device_line(views, "XMTAIL")
+    width = tail_width(committed)
+    written = f"W={width:g} "
+    assert written in line
+
+    inside = edited_netlist(views, tmp_path, line, line.replace(written, f"W={width * (1 + 0.9e-6):.10g} "))
     xschem.check_netlist(inside, committed)
 
-    outside = edited_netlist(views, tmp_path, "L=0.5 W=120 nf=24", "L=0.5 W=120.001 nf=24")
-    with pytest.raises(ValueError, match="XMTAIL has w=120.001"):
+    wide = width * (1 + 1.1e-6)
+    outside = edited_netlist(views, tmp_path, line, line.replace(written, f"W={wide:.10g} "))
+    with pytest.raises(ValueError, match=f"XMTAIL has w={wide:.10g}"):
         xschem.check_netlist(outside, committed)
 
 
 def test_check_fails_on_a_finger_width(views, committed, tmp_path):
-    path = edited_netlist(views, tmp_path, "L=0.5 W=120 nf=24", "L=0.5 W=5 nf=24")
-    with pytest.raises(ValueError, match="XMTAIL has w=5"):
+    line = device_line(views, "XMTAIL")
+    finger = committed["ota"]["devices"]["tail"]["w"]
+    path = edited_netlist(views, tmp_path, line, line.replace(f"W={tail_width(committed):g} ", f"W={finger:g} "))
+    with pytest.raises(ValueError, match=f"XMTAIL has w={finger:g}"):
         xschem.check_netlist(path, committed)
 
 
@@ -163,7 +182,7 @@ def test_check_fails_on_swapped_ports(views, committed, tmp_path):
 
 
 def test_check_fails_on_a_lost_device(views, committed, tmp_path):
-    line = next(line for line in views[1].read_text().splitlines() if line.startswith("XMB7 "))
+    line = device_line(views, "XMB7")
     path = edited_netlist(views, tmp_path, line + "\n", "")
     with pytest.raises(ValueError, match="missing \\['xmb7'\\]"):
         xschem.check_netlist(path, committed)
