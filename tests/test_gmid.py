@@ -197,6 +197,38 @@ def test_gm_id_just_outside_the_branch_fails(tables):
             tables.lookup("nfet", 0.5, gm_id, 0.5, 0.2)
 
 
+def test_density_at_a_grid_point_is_returned_exactly(tables):
+    stored = tables.point("pfet", 0.5, 1.2, 0.5, 0.2)
+    found = tables.at_density("pfet", 0.5, stored["id"], 0.5, 0.2)
+    assert found["vgs"] == pytest.approx(1.2, abs=1e-9)
+    for quantity in ("gm", "gds", "cgg", "cdb"):
+        assert found[quantity] == pytest.approx(stored[quantity], rel=1e-6), quantity
+
+
+def test_density_between_lengths_lies_between_them(tables):
+    density = 2e-6
+    short = tables.at_density("pfet", 0.15, density, 0.6, 0.2)
+    long = tables.at_density("pfet", 0.5, density, 0.6, 0.2)
+    middle = tables.at_density("pfet", 0.3, density, 0.6, 0.2)
+    for quantity in ("gm", "cgg", "vgs"):
+        low, high = sorted((short[quantity], long[quantity]))
+        assert low < middle[quantity] < high, quantity
+
+
+def test_density_just_outside_the_curve_fails(tables):
+    greatest = tables.point("nfet", 0.5, 1.8, 0.5, 0.0)["id"]
+    tables.at_density("nfet", 0.5, greatest, 0.5, 0.0)
+    with pytest.raises(table.TableError, match="outside the nfet table's range"):
+        tables.at_density("nfet", 0.5, greatest * 1.001, 0.5, 0.0)
+    with pytest.raises(table.TableError, match="outside the nfet table's range"):
+        tables.at_density("nfet", 0.5, 0.0, 0.5, 0.0)
+
+
+def test_density_where_the_current_does_not_rise_fails(tables):
+    with pytest.raises(table.TableError, match="does not rise"):
+        tables.at_density("nfet", 0.5, 1e-6, 0.0, 0.0)
+
+
 def test_unknown_channel_fails(tables):
     with pytest.raises(table.TableError, match="no device table 'nfet_01v8_lvt'"):
         tables.lookup("nfet_01v8_lvt", 0.5, 10.0, 0.5, 0.2)

@@ -73,6 +73,16 @@ class Tables:
         at_upper = self._at_gm_id(channel, block, upper, gm_id, vds, vsb)
         return {q: _mix(at_lower[q], at_upper[q], weight) for q in at_lower}
 
+    def at_density(self, channel: str, l: float, density: float, vds: float, vsb: float) -> dict:
+        """Quantities and VGS at a drain current per um, interpolated in L, VDS and VSB."""
+        block = self._block(channel)
+        lower, upper, weight = self._bracket("l", l)
+        at_lower = self._at_density(channel, block, lower, density, vds, vsb)
+        if weight == 0.0:
+            return at_lower
+        at_upper = self._at_density(channel, block, upper, density, vds, vsb)
+        return {q: _mix(at_lower[q], at_upper[q], weight) for q in at_lower}
+
     def gm_id_range(self, channel: str, l: float, vds: float, vsb: float) -> tuple:
         """Least and greatest gm/ID that a length grid point holds at VDS and VSB."""
         curves = self._curves(self._block(channel), self._on_grid("l", l), vds, vsb)
@@ -161,6 +171,20 @@ class Tables:
         out = {q: float(np.interp(gm_id, ratio, curves[q][indices])) for q in curves}
         out["gm_id"] = float(gm_id)
         return out
+
+
+    def _at_density(self, channel: str, block: dict, li: int, density: float, vds: float,
+                    vsb: float) -> dict:
+        curves = self._curves(block, li, vds, vsb)
+        current = curves["id"]
+        if not np.all(np.diff(current) > 0):
+            raise TableError(f"{self.path}: the {channel} current does not rise with VGS at "
+                             f"L = {self.grid.l[li]:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
+        if not current[0] <= density <= current[-1]:
+            raise TableError(f"{self.path}: {density * 1e6:g} uA/um is outside the {channel} table's "
+                             f"range {current[0] * 1e6:.4g} to {current[-1] * 1e6:.4g} uA/um at "
+                             f"L = {self.grid.l[li]:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
+        return {q: float(np.interp(density, current, curves[q])) for q in curves}
 
 
 def _mix(a, b, weight: float):
