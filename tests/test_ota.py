@@ -1,0 +1,222 @@
+# ------------------------------------------------------------------------
+# test_ota.py    hand estimate of the OTA against its benches
+# ------------------------------------------------------------------------
+
+import copy
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from apuzel import design, kit, spec
+from apuzel.gmid import build, sweep, table
+from apuzel.schematic import xschem
+from apuzel.sizing import estimate
+
+ROOT    = Path(__file__).resolve().parents[1]
+DESIGN  = ROOT / design.DESIGN
+BENCHES = ROOT / "benches"
+
+# A grid that holds the hand bias of every device the estimate reads
+GRID = sweep.Grid(
+    l   = (0.25, 0.5),
+    vgs = sweep.steps(0.0, 1.8, 0.05),
+    vds = sweep.steps(0.0, 1.0, 0.05),
+    vsb = (0.0, 0.2, 0.4),
+)
+
+HAND_TOLERANCE = 0.10
+
+
+# ---------------------------------------------------------------- helpers
+def figures(log: str) -> dict:
+    values = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"([a-z][a-z0-9_]*) = (\S+)", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def run_bench(bench: Path, netlist: Path, corner_name: str, folder: Path) -> dict:
+    """The bench at one corner of the limits file, with the header that signoff writes."""
+    corner = spec.load(ROOT / spec.LIMITS).corner(corner_name)
+    lines = bench.read_text().splitlines()
+    header = [
+        f".lib {kit.model_library()} {corner.process}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        *(f".param {name}={value:g}" for name, value in corner.params.items()),
+        f".include {netlist}",
+    ]
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / bench.name
+    deck.write_text("\n".join([lines[0], *header, *lines[1:]]) + "\n")
+    (folder / ".spiceinit").write_text(kit.spice_init().read_text())
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                          text=True, timeout=600)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    assert done.returncode == 0, log[-2000:]
+    errors = [line for line in log.splitlines() if line.startswith("Error")]
+    assert not errors, errors
+    return figures(log)
+
+
+def within(hand: float, simulated: float) -> bool:
+    return abs(hand - simulated) <= HAND_TOLERANCE * abs(simulated)
+
+
+# ---------------------------------------------------------------- fixtures
+@pytest.fixture(scope="module")
+def committed():
+    return design.load(DESIGN)
+
+
+@pytest.fixture
+def edited(committed):
+    return copy.deepcopy(committed)
+
+
+@pytest.fixture(scope="module")
+def netlist(committed, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("views")
+    return xschem.write_views(committed, folder / "xschem", folder / "spice")
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gmid")
+    build.build_corner("tt", "tt", 27, folder, GRID)
+    return table.load_corner("tt", folder)
+
+
+@pytest.fixture(scope="module")
+def devices_at_tt(netlist, tmp_path_factory):
+    return run_bench(BENCHES / "ota_devices.sp", netlist, "tt", tmp_path_factory.mktemp("devices"))
+
+
+@pytest.fixture(scope="module")
+def op_at_tt(netlist, tmp_path_factory):
+    return run_bench(BENCHES / "ota_op.sp", netlist, "tt", tmp_path_factory.mktemp("ota_op"))
+
+
+# ---------------------------------------------------------------- sink rule
+def test_committed_sinks_carry_half_the_tail_and_the_branch(committed):
+    flow = estimate.check_sinks(committed)
+    assert flow.sink == pytest.approx(flow.tail / 2 + flow.branch, rel=1e-9)
+
+
+def test_first_cell_sizing_fails_the_sink_rule(edited):
+    # The first drawn cell: a 1.25 mA tail and 0.4 mA branches, sinks mirrored at 0.6 mA.
+    sizes = edited["ota"]["devices"]
+    edited["ota"]["ibias_ua"] = 20
+    sizes["bias_n"] = {"model": "nfet_01v8", "w": 2.0, "l": 0.5, "nf": 1}
+    sizes["bias_p"] = {"model": "pfet_01v8", "w": 2.0, "l": 0.5, "nf": 1}
+    sizes["tail"]   = {"model": "pfet_01v8", "w": 5.0, "l": 0.5, "nf": 25}
+    sizes["psrc"]   = {"model": "pfet_01v8", "w": 5.0, "l": 0.5, "nf": 8}
+    sizes["sink"]   = {"model": "nfet_01v8", "w": 5.0, "l": 0.5, "nf": 12}
+    with pytest.raises(ValueError, match="0.600 mA where half the tail plus the branch needs 1.025 mA"):
+        estimate.check_sinks(edited)
+
+
+def test_sink_rule_just_past_its_tolerance(edited):
+    edited["ota"]["devices"]["sink"]["nf"] += 1
+    error = estimate.currents(edited).sink_error
+    assert error > 0
+    estimate.check_sinks(edited, tolerance=error * 1.001)
+    with pytest.raises(ValueError, match="sink mirrors"):
+        estimate.check_sinks(edited, tolerance=error * 0.999)
+
+
+def test_sink_rule_short_in_the_other_sense(edited):
+    edited["ota"]["devices"]["sink"]["nf"] -= 1
+    error = estimate.currents(edited).sink_error
+    assert error < 0
+    estimate.check_sinks(edited, tolerance=-error * 1.001)
+    with pytest.raises(ValueError, match=r"\(-"):
+        estimate.check_sinks(edited, tolerance=-error * 0.999)
+
+
+def test_mirror_of_another_length_fails(edited):
+    edited["ota"]["devices"]["tail"]["l"] = 0.5
+    with pytest.raises(ValueError, match="tail .* mirrors bias_p"):
+        estimate.currents(edited)
+
+
+def test_missing_mirror_group_fails(edited):
+    del edited["ota"]["devices"]["bias_n"]
+    with pytest.raises(KeyError, match="bias_n"):
+        estimate.currents(edited)
+
+
+# ---------------------------------------------------------------- hand against simulation
+def test_benches_take_the_reference_of_the_design(committed):
+    for bench in ("ota_op.sp", "ota_devices.sp"):
+        text = (BENCHES / bench).read_text()
+        written = re.search(r"^\.param iref_ua\s*=\s*(\S+)", text, re.M)
+        assert written, bench
+        assert float(written.group(1)) == committed["ota"]["ibias_ua"], bench
+
+
+def test_tail_and_sink_currents_by_hand(committed, devices_at_tt):
+    flow = estimate.currents(committed)
+    assert within(flow.tail * 1e3, devices_at_tt["tail_ma"])
+    assert within(flow.sink * 1e3, devices_at_tt["sink_ma"])
+    assert within(flow.branch * 1e3, devices_at_tt["psrc_ma"])
+
+
+def test_gbw_by_hand(committed, typical, op_at_tt):
+    corner = spec.load(ROOT / spec.LIMITS).corner("tt")
+    hand = estimate.gbw(committed, typical, corner.params["cload"])
+    assert within(hand.hz / 1e6, op_at_tt["gbw_mhz"])
+
+
+def test_gbw_without_the_fold_split_misses(committed, typical, op_at_tt):
+    # The same estimate with all of the pair's current reaching the output lands
+    # outside the tolerance, so the split at the folding node is what closes it.
+    corner = spec.load(ROOT / spec.LIMITS).corner("tt")
+    hand = estimate.gbw(committed, typical, corner.params["cload"])
+    whole = hand.gm / (2 * 3.141592653589793 * hand.load)
+    assert not within(whole / 1e6, op_at_tt["gbw_mhz"])
+
+
+def test_supply_current_by_hand(committed, op_at_tt):
+    flow = estimate.currents(committed)
+    reference = committed["ota"]["ibias_ua"] * 1e-6
+
+    # Three copies of the reference feed the vbp, vbnc and vbpc diodes.
+    supply = flow.tail + 2 * flow.branch + 3 * reference
+    assert within(supply * 1e3, op_at_tt["supply_ma"])
+
+
+def test_ota_op_holds_its_own_rows_at_tt(op_at_tt):
+    assert op_at_tt["a0_db"] >= 50
+    assert op_at_tt["loop_ugf_mhz"] >= 143
+    assert op_at_tt["loop_pm_deg"] >= 55
+    assert abs(op_at_tt["outcm_v"] - 0.9) <= 0.05
+    assert op_at_tt["a0_edge_db"] >= 50
+    assert op_at_tt["hold_error_mv"] <= 1
+
+
+def test_every_device_saturated_at_tt(devices_at_tt):
+    assert devices_at_tt["sat_core_mv"] > 0
+    assert devices_at_tt["sat_bias_mv"] > 0
+
+
+# ---------------------------------------------------------------- bench failures
+def test_bench_on_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(AssertionError):
+        run_bench(BENCHES / "ota_op.sp", tmp_path / "absent.spice", "tt", tmp_path / "run")
+
+
+def test_bench_on_a_dead_ota_fails(netlist, tmp_path):
+    # Sinks tied off: the outputs rail, no CMFB value puts them at vcm, and a measure fails.
+    text = netlist.read_text()
+    dead = re.sub(r"^(XMSK[PN] \S+) cmc ", r"\1 vss ", text, flags=re.M)
+    assert dead != text
+    broken = tmp_path / "dead.spice"
+    broken.write_text(dead)
+    with pytest.raises(AssertionError):
+        run_bench(BENCHES / "ota_op.sp", broken, "tt", tmp_path / "run")
