@@ -19,9 +19,10 @@ compares against.
 Steps are those of "Apuzel architecture", section 10. Step 1 builds the OTA
 ``hpf1_ota`` from ``design/hpf1.yaml`` as a schematic and a layout, the
 guard-ring check with its tests in ``tests/test_guard_ring.py``, and the OTA
-operating-point deck ``benches/ota_op.sp``, which ``signoff/hpf1.toml`` names
-as the bench ota_op. No row of the specification reads the figures of that
-deck. Step 2 builds the device and switch tables of every corner, which
+bench ``benches/ota_op.sp``, which ``signoff/hpf1.toml`` names as the bench
+ota_op. No row of the specification reads its figures. The project's own rows
+of ``hpf1_ota`` do, at every corner on the extracted OTA, as "hpf1_ota OTA"
+describes. Step 2 builds the device and switch tables of every corner, which
 "Device and switch tables" describes. The filter benches (loop, step, coef
 and pole) are built in step 3 and none of them exists yet. A row whose test
 is not built yet says so and names the step that builds it.
@@ -165,6 +166,8 @@ plan" (sections R1 to R9) with its failing case, severity, fix and cover.
 ============================
 
 The second review raised four cases against the plan, and all four hold.
+Case 5 is the first measurement of the drawn OTA, which the same review
+reported.
 Each was worked from the circuit values that it states, and case 3 from the
 charge balance of section 4. The following table gives each case with the
 rule that the project adopts and the bench that covers it. Every bench named
@@ -261,6 +264,23 @@ yet.
        check must pass at 4.9 mV and fail at 5.1 mV, in the differential
        and the common mode. A run with 1 mV added to one held source after
        the correction must fail, and so must the 1 TOhm case of R5.
+
+   * - 5
+     - The first drawn OTA mirrors 0.6 mA into each sink where half of the
+       1.25 mA tail plus the 0.4 mA branch is needed. Its outputs sit at
+       1.745 V with the PMOS sources and cascodes in triode and A0 of 9 dB,
+       and the bench printed empty figures instead of failing.
+     - high
+     - Each sink mirrors half the tail plus its branch (3.68 mA from 40 uA),
+       with every core and bias device saturated at every corner. ota_op
+       reads only node voltages and analyses, and a failed measure voids the
+       run. The project's own rows of hpf1_ota judge A0, loop unity
+       frequency, phase margin, output common mode, gain at the swing edges
+       and the hold error at every corner.
+     - The own rows in ``signoff/hpf1.toml`` on the extracted OTA. The sink
+       rule in ``tests/test_ota.py``, where the first cell's sizing must
+       fail, the hand calculation against ota_devices and ota_op at tt, and
+       a dead OTA whose ota_op run must fail.
 
 4 Finite-gain pole
 ==================

@@ -1,0 +1,335 @@
+.. ------------------------------------------------------------------------
+.. hpf1_ota.rst    datasheet of the OTA of the first filter
+.. ------------------------------------------------------------------------
+
+============
+hpf1_ota OTA
+============
+
+1 Function
+==========
+
+``hpf1_ota`` is the amplifier of the loop filter ``hpf1``. It is a fully
+differential folded cascode with a PMOS input pair in its own n-well and NMOS
+folding sinks. A PMOS cascode over an NMOS cascode forms each output. The
+bias branches are fed from one reference current, and a switched-capacitor
+CMFB senses the outputs through two capacitors and refreshes two more from
+vcm and the reference's gate voltage in phase 1. Each sink mirrors half the
+tail current plus its output branch current, so the refresh reference puts
+the outputs at vcm when the sink gates sit at that voltage.
+
+The sizes in ``design/hpf1.yaml`` are a hand-chosen starting point. They were
+worked out from the gm/ID tables of "Device and switch tables" and short
+ngspice runs of the kit's models, and the sizer will replace them.
+
+2 Ports
+=======
+
+The ports are listed in the following table, in the order of the subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Function
+   * - inp, inn
+     - input
+     - differential input, biased at vcmi near 0.35 V by the filter
+   * - outp, outn
+     - output
+     - differential output, common mode at vcm
+   * - vcm
+     - input
+     - output common mode for the CMFB refresh, 0.9 V
+   * - ibias
+     - input
+     - reference current, 40 uA into the cell
+   * - ck1, ck1b, ck2, ck2b
+     - input
+     - CMFB phases 1 and 2 and their complements
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+
+3 Sizing
+========
+
+The device groups of the design file are given in the following table. W is
+the total width of one device, and the current is the hand value from the
+mirror ratios at 40 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 12 10 12 38
+
+   * - Group
+     - Model
+     - W (um)
+     - L (um)
+     - Current
+     - Role
+   * - tail
+     - pfet_01v8
+     - 1540
+     - 0.35
+     - 6.16 mA
+     - tail, mirrors bias_p 154 to 1
+   * - input
+     - pfet_01v8
+     - 1920
+     - 0.25
+     - 3.08 mA
+     - input pair, each side
+   * - psrc
+     - pfet_01v8
+     - 150
+     - 0.35
+     - 0.60 mA
+     - output branch source
+   * - pcas
+     - pfet_01v8
+     - 300
+     - 0.25
+     - 0.60 mA
+     - PMOS cascode
+   * - ncas
+     - nfet_01v8
+     - 150
+     - 0.5
+     - 0.60 mA
+     - NMOS cascode
+   * - sink
+     - nfet_01v8
+     - 460
+     - 0.5
+     - 3.68 mA
+     - folding sink, mirrors bias_n 92 to 1
+   * - bias_n, bias_nc
+     - nfet_01v8
+     - 5, 10
+     - 0.5
+     - 40 uA
+     - reference mirror MB1, its copies MB2 and MB6, and the cascodes MB1C and MB2C
+   * - bias_p, bias_pc
+     - pfet_01v8
+     - 10, 10
+     - 0.35, 0.25
+     - 40 uA
+     - vbp diode MB3 and its copy MB4, with their cascodes MB3C and MB4C
+   * - bias_nd, bias_pd
+     - nfet_01v8, pfet_01v8
+     - 2.5, 3
+     - 2, 0.5
+     - 40 uA
+     - diodes that set the cascode gates vbnc and vbpc
+
+The CMFB plates are 8 by 8 um for sensing and 6 by 6 um for the refresh. The
+switches are 2 um wide at 0.15 um.
+
+4 Hand calculation
+==================
+
+The tail, branch and sink currents follow from the width ratios of each
+mirror and its reference device at equal length. The GBW is the pair's gm over
+the phase 2 load, where gm and the input capacitance come from the tables at
+the pair's current density. Two corrections matter by more than the 10 %
+tolerance. The pair's signal current splits at the folding node between the
+cascode (gm plus gmb) and the sink's and pair's output conductances, which
+leaves 0.84 of it for the output. The load is cload, Ci in series with Cs, Cr
+and the pair's input capacitance, the CMFB plates and the cascode drains,
+6.84 pF in all.
+
+The hand values are compared with the schematic benches at tt in the following
+table. ``tests/test_ota.py`` repeats the comparison in every test run with a
+tolerance of 10 %. The figures below were taken from that comparison on
+2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Hand
+     - Simulated
+     - Bench
+   * - tail current
+     - 6.16 mA
+     - 6.33 mA
+     - ota_devices
+   * - sink current
+     - 3.68 mA
+     - 3.77 mA
+     - ota_devices
+   * - branch current
+     - 0.60 mA
+     - 0.61 mA
+     - ota_devices
+   * - GBW with the phase 2 load
+     - 780 MHz
+     - 731 MHz
+     - ota_op
+   * - supply current
+     - 7.48 mA
+     - 7.67 mA
+     - ota_op
+
+Without the split at the folding node the hand GBW is 930 MHz, 27 % high,
+and the test holds that case as a miss.
+
+5 Results
+=========
+
+The project's own rows in ``signoff/hpf1.toml`` judge the OTA alone at every
+corner on its extracted netlist. They stand beside the specification's rows
+of ``hpf1`` and never replace them. The rows and their bounds are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 16 36
+
+   * - Row
+     - Figure
+     - Bound
+     - Meaning
+   * - ota_dc_gain
+     - ota_op.a0_db
+     - at least 50 dB
+     - open-loop differential gain at 10 Hz in held phase 2
+   * - ota_loop_ugf
+     - ota_op.loop_ugf_mhz
+     - at least 143 MHz
+     - unity frequency of the loop gain with the phase 2 network
+   * - ota_phase_margin
+     - ota_op.loop_pm_deg
+     - at least 55 deg
+     - phase margin of that loop gain
+   * - ota_output_cm
+     - ota_op.outcm_v
+     - 0.85 to 0.95 V
+     - output common mode after the clocked CMFB transient
+   * - ota_swing_gain
+     - ota_op.a0_edge_db
+     - at least 50 dB
+     - gain with both outputs 0.25 V above or below the common mode
+   * - ota_hold
+     - ota_op.hold_error_mv
+     - at most 1 mV
+     - held CMFB node against its transient value
+
+The extracted figures of ``signoff run signoff/hpf1.toml`` on 2026-12-22
+(commit 368a6fa) are given in the following table at tt, ss_cold and ff_hot,
+with the worst corner of each row last.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 39
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Worst
+   * - A0 (dB)
+     - 64.1
+     - 66.3
+     - 60.2
+     - 60.2 at ff_hot
+   * - loop unity frequency (MHz)
+     - 187.9
+     - 225.7
+     - 151.3
+     - 151.3 at ff_hot
+   * - phase margin (deg)
+     - 79.4
+     - 78.1
+     - 80.4
+     - 78.1 at ss_cold
+   * - output common mode (V)
+     - 0.894
+     - 0.888
+     - 0.903
+     - 0.888 at ss_cold
+   * - gain at the swing edges (dB)
+     - 60.3
+     - 63.6
+     - 54.0
+     - 54.0 at ff_hot
+   * - hold error (mV)
+     - 0.06
+     - 0.002
+     - 0.13
+     - 0.13 at ff_hot
+   * - supply current (mA)
+     - 7.67
+     - 7.53
+     - 7.85
+     - 7.86 at fs_hot
+   * - GBW (MHz)
+     - 644
+     - 758
+     - 530
+     - 530 at ff_hot
+
+The loop unity frequency holds its bound with 5.8 % to spare at ff_hot, the
+narrowest margin of the six rows. Extraction lowers it by about 5 % against
+the schematic.
+
+The least saturation margin, VDS less VDSAT, comes from ``ota_devices`` on the
+schematic netlist with outputs at vcm, since the extracted netlist names no
+device parameters. It is 129 mV in the core (psrc) and 76 mV in the bias
+branches (MB4) at tt, 104 and 58 mV at ss_cold, and 156 and 93 mV at ff_hot.
+The least of all corners is 102 mV in the core and 58 mV in the bias
+branches, both at sf_cold. Every core and bias device is saturated at every
+corner.
+
+6 Benches
+=========
+
+``benches/ota_op.sp`` runs on the schematic and on the extracted netlist
+alike and reads only node voltages and analyses. The feedback network of
+phase 2 is built around the OTA: Ci from each output to the opposite summing
+node, Cs and Cr from that node to ground, and cload on each output. The
+inputs and the CMFB node are held through 1e9 H inductors. The CMFB node's
+source follows the output common mode with unit gain, and three operating
+points in a row put the outputs on their target, because a stiffer servo or a
+sweep of that source left the DC solver stepping gmin at every point of the
+extracted netlist. The bench runs the following steps.
+
+1. An operating point with outputs at vcm in phase 1.
+2. A clocked transient of six cycles, which gives the supply current over the
+   last cycle and the output common mode at the end of the last phase 2.
+3. The held phase 2 with outputs at that common mode, and the hold error of
+   the CMFB node against its transient value.
+4. Tian's loop gain from a differential voltage and a differential current
+   injection at the OTA inputs, which gives A0 at 10 Hz, the GBW and the loop
+   unity frequency and phase margin.
+5. The gain at 10 Hz with both outputs moved 0.25 V up and then down.
+
+A failed measure leaves its vector missing, and the line that reads it voids
+the run. On the extracted netlist at tt, ss_cold and ff_hot a run took 15.6,
+14.7 and 13.8 s on one core, 14.7 s on average.
+
+``benches/ota_devices.sp`` runs on the schematic netlist only. It prints the
+branch currents, the pair's gm, and the saturation margin of one device of
+each matched pair. ``signoff/hpf1.toml`` does not name it.
+
+7 Layout
+========
+
+The layout follows the design file through ``make layout``. Each device
+group sits in its own row inside a guard ring, and the input pair is
+interdigitated. The cell is 24167 um2 in the LVS of the signoff run above,
+clean in DRC and LVS, and both planted faults of ``signoff/hpf1.toml`` are
+caught. The rows are single rows of fingers, so the cell is 128.8 um wide and
+187.7 um tall, and no row is folded yet.
+
+8 Open points
+=============
+
+The supply current is 7.5 to 7.9 mA, against the stretch row of 400 uA for
+the whole filter, which remains out of reach by about a factor of 19. The
+phase 1 loop, with beta near 0.92 and a heavier load, is not measured here.
+It is measured by the loop bench of the filter, which is not built yet.
