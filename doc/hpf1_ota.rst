@@ -309,7 +309,12 @@ extracted netlist. The bench runs the following steps.
 5. The gain at 10 Hz with both outputs moved 0.25 V up and then down.
 
 A failed measure leaves its vector missing, and the line that reads it voids
-the run. On the extracted netlist at tt, ss_cold and ff_hot a run took 15.6,
+the run. ``tests/test_ota.py`` runs the deck on a single-pole fixture OTA of
+known gm, load and beta, ``tests/cases/ideal_ota.spice``, where the loop unity
+frequency must lie within 2 % of the hand value and A0 within 0.2 dB. The same
+fixture, with its gain rising and then falling with the output common mode,
+checks that the gain at the swing edges is the lower edge in both orders, and
+a garbled netlist and an OTA with its sinks tied off must void the run. On the extracted netlist at tt, ss_cold and ff_hot a run took 15.6,
 14.7 and 13.8 s on one core, 14.7 s on average.
 
 ``benches/ota_devices.sp`` runs on the schematic netlist only. It prints the

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------
 
 import copy
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -220,3 +221,59 @@ def test_bench_on_a_dead_ota_fails(netlist, tmp_path):
     broken.write_text(dead)
     with pytest.raises(AssertionError):
         run_bench(BENCHES / "ota_op.sp", broken, "tt", tmp_path / "run")
+
+
+# ---------------------------------------------------------------- ideal fixture
+IDEAL = Path(__file__).parent / "cases" / "ideal_ota.spice"
+
+
+def ideal(tmp_path: Path, **values) -> Path:
+    text = IDEAL.read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"^\.param fixture_{name}\s*=.*$", f".param fixture_{name} = {value}",
+                              text, flags=re.M)
+        assert count == 1, name
+    path = tmp_path / "ideal.spice"
+    path.write_text(text)
+    return path
+
+
+def single_pole(gm=20e-3, rout=100e3, cout=0.2e-12, cin=1e-12, cload=0.5e-12) -> dict:
+    summing = estimate.CS + estimate.CR + cin
+    beta = estimate.CI / (estimate.CI + summing)
+    load = cload + cout + estimate.CI * summing / (estimate.CI + summing)
+    return {"a0_db": 20 * math.log10(gm * rout),
+            "loop_ugf_mhz": beta * gm / (2 * math.pi * load) / 1e6}
+
+
+def test_loop_probe_on_a_single_pole_ota(tmp_path):
+    found = run_bench(BENCHES / "ota_op.sp", ideal(tmp_path), "tt", tmp_path / "run")
+    hand = single_pole()
+    assert found["loop_ugf_mhz"] == pytest.approx(hand["loop_ugf_mhz"], rel=0.02)
+    assert found["a0_db"] == pytest.approx(hand["a0_db"], abs=0.2)
+    assert found["loop_pm_deg"] == pytest.approx(90, abs=2)
+    assert found["hold_error_mv"] < 0.01
+
+
+def test_loop_probe_follows_gm(tmp_path):
+    found = run_bench(BENCHES / "ota_op.sp", ideal(tmp_path, gm="40m"), "tt", tmp_path / "run")
+    assert found["loop_ugf_mhz"] == pytest.approx(single_pole(gm=40e-3)["loop_ugf_mhz"], rel=0.02)
+
+
+@pytest.mark.parametrize("slope", [1.0, -1.0])
+def test_edge_gain_is_the_lower_of_the_two_edges(tmp_path, slope):
+    found = run_bench(BENCHES / "ota_op.sp", ideal(tmp_path, slope=slope), "tt", tmp_path / "run")
+    expected = single_pole()["a0_db"] + 20 * math.log10(0.75)
+    assert found["a0_edge_db"] == pytest.approx(expected, abs=0.2)
+    assert found["a0_edge_db"] == min(found["a0_high_db"], found["a0_low_db"])
+    if slope > 0:
+        assert found["a0_low_db"] < found["a0_high_db"]
+    else:
+        assert found["a0_high_db"] < found["a0_low_db"]
+
+
+def test_bench_on_a_garbled_netlist_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(IDEAL.read_text().replace(".ends", ""))
+    with pytest.raises(AssertionError):
+        run_bench(BENCHES / "ota_op.sp", garbled, "tt", tmp_path / "run")
