@@ -1,4 +1,4 @@
-* ota_op.sp    hpf1_ota operating point, loop gain and output swing
+* ota_op.sp    hpf1_ota operating point, loop gain and swing-edge gain
 * ------------------------------------------------------------------------
 * The runner puts the models, the hpf1_ota netlist, .temp and the
 * parameters vdd, fs, vref and cload after this title.
@@ -24,9 +24,8 @@
 .csparam tcycle    = {(cycles-1)*tper}
 .csparam tsample   = {cycles*tper-tgap-2*tedge-0.1n}
 .csparam tprevious = {(cycles-1)*tper-tgap-2*tedge-0.1n}
-.csparam vcm_target = {vcm}
-.csparam edge_v     = {edge}
-.csparam supply_v   = {vdd}
+.csparam edge_v    = {edge}
+.csparam supply_v  = {vdd}
 
 * ---------------------------------------------------------------- device
 xdut inp inn outp outn vcm ibias ck1 ck1b ck2 ck2b vdd 0 hpf1_ota
