@@ -65,22 +65,20 @@ class Tables:
     # ------------------------------------------------------------ lookup
     def lookup(self, channel: str, l: float, gm_id: float, vds: float, vsb: float) -> dict:
         """Quantities and VGS at a gm/ID, interpolated in L, VDS and VSB."""
-        block = self._block(channel)
-        lower, upper, weight = self._bracket("l", l)
-        at_lower = self._at_gm_id(channel, block, lower, gm_id, vds, vsb)
-        if weight == 0.0:
-            return at_lower
-        at_upper = self._at_gm_id(channel, block, upper, gm_id, vds, vsb)
-        return {q: _mix(at_lower[q], at_upper[q], weight) for q in at_lower}
+        return self._across_lengths(self._at_gm_id, channel, l, gm_id, vds, vsb)
 
     def at_density(self, channel: str, l: float, density: float, vds: float, vsb: float) -> dict:
         """Quantities and VGS at a drain current per um, interpolated in L, VDS and VSB."""
+        return self._across_lengths(self._at_density, channel, l, density, vds, vsb)
+
+    def _across_lengths(self, at_length, channel: str, l: float, value: float, vds: float,
+                        vsb: float) -> dict:
         block = self._block(channel)
         lower, upper, weight = self._bracket("l", l)
-        at_lower = self._at_density(channel, block, lower, density, vds, vsb)
+        at_lower = at_length(channel, block, lower, value, vds, vsb)
         if weight == 0.0:
             return at_lower
-        at_upper = self._at_density(channel, block, upper, density, vds, vsb)
+        at_upper = at_length(channel, block, upper, value, vds, vsb)
         return {q: _mix(at_lower[q], at_upper[q], weight) for q in at_lower}
 
     def gm_id_range(self, channel: str, l: float, vds: float, vsb: float) -> tuple:
