@@ -464,9 +464,20 @@ def test_raw_file_cut_short_fails(tmp_path):
         raw.read(_raw(tmp_path, 2, [1.0, 2.0, 3.0]))
 
 
-def test_raw_file_of_complex_values_fails(tmp_path):
-    with pytest.raises(raw.RawError, match="only real plots"):
+def test_raw_file_of_complex_values_is_read(tmp_path):
+    plot = raw.read(_raw(tmp_path, 1, [1.0, 0.0, 2.0, 3.0], flags="complex"))
+    assert list(plot["a"]) == [1.0 + 0.0j]
+    assert list(plot["b"]) == [2.0 + 3.0j]
+
+
+def test_raw_file_of_complex_values_cut_short_fails(tmp_path):
+    with pytest.raises(raw.RawError, match="cut short"):
         raw.read(_raw(tmp_path, 1, [1.0, 2.0], flags="complex"))
+
+
+def test_raw_file_of_unknown_flags_fails(tmp_path):
+    with pytest.raises(raw.RawError, match="neither real nor complex"):
+        raw.read(_raw(tmp_path, 1, [1.0, 2.0], flags="padded"))
 
 
 def test_raw_file_with_a_garbled_header_fails(tmp_path):

@@ -60,16 +60,24 @@ def _plot(path: Path, data: bytes, start: int, previous: Plot | None) -> tuple[P
         points = int(fields["No. Points"])
     except (KeyError, ValueError):
         raise RawError(f"{path}: header gives no variable or point count") from None
-    if "real" not in fields.get("Flags", "").split():
-        raise RawError(f"{path}: only real plots are read, not {fields.get('Flags')!r}")
+    flags = fields.get("Flags", "").split()
+    if "real" in flags:
+        width, kind = 1, "<f8"
+    elif "complex" in flags:
+        width, kind = 2, "<f8"
+    else:
+        raise RawError(f"{path}: plot is neither real nor complex, flags {fields.get('Flags')!r}")
     if len(names) != count:
         raise RawError(f"{path}: header lists {len(names)} of {count} variables")
 
     begin = marker + len(BINARY)
-    end = begin + 8 * count * points
+    end = begin + 8 * width * count * points
     if end > len(data):
         raise RawError(f"{path}: data cut short, {len(data) - begin} of {end - begin} bytes")
-    values = np.frombuffer(data, dtype="<f8", count=count * points, offset=begin).reshape(points, count)
+    values = np.frombuffer(data, dtype=kind, count=width * count * points, offset=begin)
+    if width == 2:
+        values = values.view("<c16")
+    values = values.reshape(points, count)
     names = tuple(names)
     if previous is not None and previous.names == names:
         return Plot(previous.names, values, previous.index), end
