@@ -5,13 +5,16 @@
 PYTHON ?= python3
 APUZEL  = $(PYTHON) -m apuzel.cli
 DESIGN  = design/hpf1.yaml
-CELLS   = hpf1_ota
 
-SCHEMATIC_SOURCES = $(wildcard apuzel/schematic/*.py) apuzel/ota.py apuzel/design.py
+# The filter has a schematic but no layout yet
+SCHEMATIC_CELLS = hpf1_ota hpf1
+LAYOUT_CELLS    = hpf1_ota
+
+SCHEMATIC_SOURCES = $(wildcard apuzel/schematic/*.py) apuzel/ota.py apuzel/filter.py apuzel/kit.py apuzel/design.py
 LAYOUT_SOURCES    = $(wildcard apuzel/layout/*.py) apuzel/ota.py apuzel/kit.py apuzel/design.py
 
-SPICE = $(CELLS:%=build/spice/%.spice)
-GDS   = $(CELLS:%=build/gds/%.gds)
+SPICE = $(SCHEMATIC_CELLS:%=build/spice/%.spice)
+GDS   = $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 TABLES = build/gmid/index.json
 GMID_SOURCES = $(wildcard apuzel/gmid/*.py) apuzel/kit.py

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import yaml
 
+from apuzel import filter as filter_cell
 from apuzel import ota
 
 DESIGN = Path("design/hpf1.yaml")
@@ -34,9 +35,11 @@ def load(path: Path = DESIGN) -> dict:
     if not isinstance(data, dict) or "ota" not in data:
         raise ValueError(f"{path} holds no ota section")
 
-    # device sizes
+    # device sizes and filter settings
     try:
         ota.devices(data)
+        filter_cell.settings(data)
+        filter_cell.devices(data)
     except KeyError as error:
         raise KeyError(f"{path}: {error.args[0]}") from error
     except ValueError as error:

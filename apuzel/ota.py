@@ -87,6 +87,10 @@ MOS_TABLE = (
     ("MB4C",   "bias_pc",  "vbnc",  "vbpc",  "pb4",  "vdd",  "pbias"),
     ("MB7",    "bias_pd",  "vbpc",  "vbpc",  "vdd",  "vdd",  "pbias"),
 
+    # start-up: pulls vbnc up while the reference branch takes no current and
+    # ibias rises, and is off once ibias sits below vbnc
+    ("MST",    "startup",  "vdd",   "ibias", "vbnc", "vss",  "nbias"),
+
     # switched-capacitor common-mode feedback
     ("MC1VN",  "switch_n", "cm1a",  "ck1",   "vcm",  "vss",  "cmfb_n"),
     ("MC1VP",  "switch_p", "cm1a",  "ck1b",  "vcm",  "vdd",  "cmfb_p"),
@@ -112,20 +116,20 @@ MIM_TABLE = (
 
 
 # ---------------------------------------------------------------- build
-def _body_channel(body: str) -> str:
+def body_channel(body: str) -> str:
     # nfets sit on the p substrate, which is tied to vss. Every other body is an
     # n-well, the input pair's own well on tail included, so it holds pfets.
     return "n" if body == "vss" else "p"
 
 
-def _field(size: dict, name: str, owner: str):
+def field(size: dict, name: str, owner: str):
     if name not in size:
         raise KeyError(f"{owner} gives no {name}")
     return size[name]
 
 
-def _positive(size: dict, name: str, owner: str) -> float:
-    value = _field(size, name, owner)
+def positive(size: dict, name: str, owner: str) -> float:
+    value = field(size, name, owner)
     try:
         number = float(value)
     except (TypeError, ValueError):
@@ -135,8 +139,8 @@ def _positive(size: dict, name: str, owner: str) -> float:
     return number
 
 
-def _whole(size: dict, name: str, owner: str) -> int:
-    number = _positive(size, name, owner)
+def whole(size: dict, name: str, owner: str) -> int:
+    number = positive(size, name, owner)
     if not number.is_integer():
         raise ValueError(f"{owner} has {name} {size[name]!r}, which is no whole number")
     return int(number)
@@ -148,12 +152,26 @@ def _table(ota: dict, name: str) -> dict:
     return ota[name]
 
 
-def _size(table: dict, key: str, owner: str) -> dict:
+def entry(table: dict, key: str, owner: str) -> dict:
     if key not in table:
         raise KeyError(f"design holds no size for {owner}")
     if not isinstance(table[key], dict):
         raise ValueError(f"{owner} is no mapping of sizes")
     return table[key]
+
+
+def transistor(name: str, size: dict, owner: str, terminals: tuple, group: str) -> Mos:
+    model = field(size, "model", owner)
+    if not isinstance(model, str) or model not in MODELS:
+        raise ValueError(f"{owner} has unknown model {model!r}")
+    d, g, s, b = terminals
+    device = Mos(name, model, positive(size, "w", owner), positive(size, "l", owner),
+                 whole(size, "nf", owner), d, g, s, b, group)
+    channel = body_channel(b)
+    if device.channel != channel:
+        raise ValueError(f"{owner} has {device.channel}-channel model {model!r}, but its "
+                         f"device {name} sits on body {b!r}, which takes {channel}-channel models")
+    return device
 
 
 def devices(design: dict) -> tuple[list[Mos], list[Mim]]:
@@ -167,24 +185,14 @@ def devices(design: dict) -> tuple[list[Mos], list[Mim]]:
     mos = []
     for name, key, d, g, s, b, group in MOS_TABLE:
         owner = f"OTA device group {key!r}"
-        size = _size(sizes, key, owner)
-        model = _field(size, "model", owner)
-        if not isinstance(model, str) or model not in MODELS:
-            raise ValueError(f"{owner} has unknown model {model!r}")
-        device = Mos(name, model, _positive(size, "w", owner), _positive(size, "l", owner),
-                     _whole(size, "nf", owner), d, g, s, b, group)
-        channel = _body_channel(b)
-        if device.channel != channel:
-            raise ValueError(f"{owner} has {device.channel}-channel model {model!r}, but its "
-                             f"device {name} sits on body {b!r}, which takes {channel}-channel models")
-        mos.append(device)
+        mos.append(transistor(name, entry(sizes, key, owner), owner, (d, g, s, b), group))
 
     # capacitors
     mim = []
     for name, key, top, bottom in MIM_TABLE:
         owner = f"OTA capacitor {key!r}"
-        plate = _size(plates, key, owner)
-        mim.append(Mim(name, _positive(plate, "w", owner), _positive(plate, "l", owner),
+        plate = entry(plates, key, owner)
+        mim.append(Mim(name, positive(plate, "w", owner), positive(plate, "l", owner),
                        top, bottom, "caps"))
     return mos, mim
 

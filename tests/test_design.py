@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# test_design.py    tests of the design file and the OTA device list
+# test_design.py    tests of the design file and the device lists
 # ------------------------------------------------------------------------
 
 import copy
@@ -9,6 +9,7 @@ import pytest
 import yaml
 
 from apuzel import cli, design, kit, ota
+from apuzel import filter as filter_cell
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = Path(__file__).parent / "cases"
@@ -89,12 +90,124 @@ def test_missing_group_in_a_file_names_file_and_group(edited, tmp_path):
         design.load(path)
 
 
+def write(data: dict, path: Path) -> Path:
+    path.write_text(yaml.safe_dump(data))
+    return path
+
+
+@pytest.mark.parametrize("entry, key, match", [
+    ("clock",       "delay_ns", r"filter clock gives no delay_ns"),
+    ("capacitors",  "cr",       r"filter capacitor table gives no cr"),
+    ("switches",    "cross_p",  r"filter switch 'cross_p'"),
+    (None,          "vcmi",     r"filter section gives no vcmi"),
+    (None,          "switches", r"filter section holds no switches"),
+])
+def test_missing_filter_entry_names_file_and_entry(edited, tmp_path, entry, key, match):
+    section = edited["filter"] if entry is None else edited["filter"][entry]
+    del section[key]
+    path = write(edited, tmp_path / "filterless.yaml")
+    with pytest.raises(KeyError, match=rf"filterless\.yaml: .*{match}"):
+        design.load(path)
+
+
+def test_missing_filter_section_names_file(edited, tmp_path):
+    del edited["filter"]
+    path = write(edited, tmp_path / "otaonly.yaml")
+    with pytest.raises(KeyError, match=r"otaonly\.yaml: design holds no filter section"):
+        design.load(path)
+
+
+@pytest.mark.parametrize("entry, key, value, match", [
+    ("capacitors", "cs",            "five", r"filter capacitor table has cs 'five'"),
+    ("capacitors", "cr",            20.5,   r"filter capacitor table has cr 20.5, which is no whole number"),
+    ("clock",      "nonoverlap_ns", "0,5",  r"filter clock has nonoverlap_ns '0,5'"),
+    (None,         "vcm",           -0.9,   r"filter section has vcm -0.9"),
+])
+def test_garbled_filter_value_names_file_and_entry(edited, tmp_path, entry, key, value, match):
+    section = edited["filter"] if entry is None else edited["filter"][entry]
+    section[key] = value
+    path = write(edited, tmp_path / "garbled.yaml")
+    with pytest.raises(ValueError, match=rf"garbled\.yaml: {match}"):
+        design.load(path)
+
+
+def test_garbled_switch_names_file_and_switch(edited, tmp_path):
+    edited["filter"]["switches"]["ref_p"]["l"] = "short"
+    path = write(edited, tmp_path / "garbled.yaml")
+    with pytest.raises(ValueError, match=r"garbled\.yaml: filter switch 'ref_p' has l 'short'"):
+        design.load(path)
+
+
+def test_switch_on_the_wrong_channel_fails(edited, tmp_path):
+    edited["filter"]["switches"]["common_p"]["model"] = "nfet_01v8_lvt"
+    path = write(edited, tmp_path / "channel.yaml")
+    with pytest.raises(ValueError, match=r"channel\.yaml: filter switch 'common_p' has n-channel"):
+        design.load(path)
+
+
+# ---------------------------------------------------------------- filter settings
+def test_committed_filter_settings(committed):
+    settings = filter_cell.settings(committed)
+    assert (settings.vcm, settings.vcmi) == (0.9, 0.35)
+    assert settings.dead_ns == pytest.approx(2 * 0.2 + 0.5 + 0.5)
+    assert settings.dead_ns < filter_cell.PHASE_NS / 4
+
+
+def test_committed_capacitors_hold_the_ratios(committed):
+    counts = committed["filter"]["capacitors"]
+    assert counts["ci"] == 2 * counts["cs"]
+    assert counts["cr"] == 2 * counts["ci"]
+
+
+@pytest.mark.parametrize("edge_ns, nonoverlap_ns, delay_ns", [(1.0, 1.5, 0.875), (0.2, 3.0, 1.0)])
+def test_clock_that_eats_a_quarter_of_the_phase_fails(edited, tmp_path, edge_ns, nonoverlap_ns, delay_ns):
+    edited["filter"]["clock"] = {"edge_ns": edge_ns, "nonoverlap_ns": nonoverlap_ns, "delay_ns": delay_ns}
+    path = write(edited, tmp_path / "slow.yaml")
+    with pytest.raises(ValueError, match=r"slow\.yaml: filter clock spends .* not under a quarter of 17.5 ns"):
+        design.load(path)
+
+
+def test_clock_just_under_a_quarter_of_the_phase_loads(edited, tmp_path):
+    edited["filter"]["clock"] = {"edge_ns": 1.0, "nonoverlap_ns": 1.5, "delay_ns": 0.87}
+    design.load(write(edited, tmp_path / "tight.yaml"))
+
+
+# ---------------------------------------------------------------- filter devices
+def test_filter_device_counts(committed):
+    mos, mim = filter_cell.devices(committed)
+    counts = committed["filter"]["capacitors"]
+    assert len(mos) == 24
+    assert len(mim) == 2 * (counts["cs"] + counts["ci"] + counts["cr"])
+    assert len({m.name for m in mos + mim}) == len(mos) + len(mim)
+
+
+def test_filter_units_are_named_per_capacitor_and_half(committed):
+    _, mim = filter_cell.devices(committed)
+    names = [c.name for c in mim]
+    assert names[:3] == ["CIP1", "CIP2", "CIP3"]
+    assert [name for name in names if name.startswith("CSN")] == [f"CSN{index}" for index in range(1, 6)]
+    assert names.count("CRP20") == 1 and "CRP21" not in names
+
+
+def test_filter_switches_sit_on_their_channel_body(committed):
+    mos, _ = filter_cell.devices(committed)
+    for device in mos:
+        assert device.b == ("vss" if device.channel == "n" else "vdd"), device.name
+
+
+def test_filter_nets(committed):
+    names = filter_cell.nets(committed)
+    assert set(filter_cell.PORTS) <= set(names)
+    assert {"sump", "sumn", "topp", "topn", "csp", "csn", "crp", "crn"} <= set(names)
+    assert len(names) == len(set(names)) == len(filter_cell.PORTS) + 8
+
+
 # ---------------------------------------------------------------- devices
 def test_device_counts(committed):
     mos, mim = ota.devices(committed)
-    assert len(mos) == 34
+    assert len(mos) == 35
     assert len(mim) == 4
-    assert len({m.name for m in mos + mim}) == 38
+    assert len({m.name for m in mos + mim}) == 39
 
 
 def test_sizes_follow_the_design(committed):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from apuzel import design, kit, spec
+from apuzel import design, kit, ota, spec
 from apuzel.gmid import build, sweep, table
 from apuzel.schematic import xschem
 from apuzel.sizing import estimate
@@ -83,7 +83,7 @@ def edited(committed):
 @pytest.fixture(scope="module")
 def netlist(committed, tmp_path_factory):
     folder = tmp_path_factory.mktemp("views")
-    return xschem.write_views(committed, folder / "xschem", folder / "spice")
+    return xschem.write_views(committed, folder / "xschem", folder / "spice")[ota.CELL]
 
 
 @pytest.fixture(scope="module")

@@ -15,7 +15,7 @@ from apuzel.layout.router import Router
 # Device rows from bottom to top, each inside its own guard ring. The halves
 # of the core mirror about the middle of their row.
 ROWS = (
-    ("nbias",  ("MB1", "MB1C", "MB2C", "MB2", "MB5", "MB6")),
+    ("nbias",  ("MB1", "MB1C", "MB2C", "MB2", "MB5", "MB6", "MST")),
     ("nbot",   ("MNCP", "MSKP", "MSKN", "MNCN")),
     ("cmfb_n", ("MC1VN", "MC1ON", "MC1R", "MC1C", "MC2C", "MC2R", "MC2ON", "MC2VN")),
     ("cmfb_p", ("MC1VP", "MC1OP", "MC2OP", "MC2VP")),
