@@ -12,9 +12,10 @@ hpf1 design review
 This document lists the findings raised against the plan of the loop filter
 ``hpf1`` in "Apuzel architecture", the fix that the project adopted for each,
 and the test or run that covers it. Section 2 holds the nine findings of
-"Design review of the first filter plan", section 3 the four cases of the
-second review, and section 4 the finite-gain pole that the pole bench
-compares against.
+"Design review of the first filter plan", section 3 the cases of the second
+review, section 4 the finite-gain pole that the pole bench compares against,
+and section 5 the cases of the review of the fixed bench methods and of the
+held-out noise checks.
 
 Steps are those of "Apuzel architecture", section 10. Step 1 builds the OTA
 ``hpf1_ota`` from ``design/hpf1.yaml`` as a schematic and a layout, the
@@ -23,9 +24,12 @@ bench ``benches/ota_op.sp``, which ``signoff/hpf1.toml`` names as the bench
 ota_op. No row of the specification reads its figures. The project's own rows
 of ``hpf1_ota`` do, at every corner on the extracted OTA, as "hpf1_ota OTA"
 describes. Step 2 builds the device and switch tables of every corner, which
-"Device and switch tables" describes. The filter benches (loop, step, coef
-and pole) are built in step 3 and none of them exists yet. A row whose test
-is not built yet says so and names the step that builds it.
+"Device and switch tables" describes. Step 3 has so far built the schematic
+of ``hpf1`` and its loop and step benches, which "hpf1 filter" describes.
+Their simulated tests are in ``tests/test_benches.py`` and the tests of their
+checks and netlist edits in ``tests/test_sim.py``. The coef and pole benches
+of step 3 are not built yet. A row whose test is not built yet says so and
+names the step that builds it.
 
 2 Findings of the first review
 ==============================
@@ -48,10 +52,13 @@ plan" (sections R1 to R9) with its failing case, severity, fix and cover.
      - high
      - Cr is crossed between the halves, which gives
        v[n] = -v[n-1] + 0.5 u[n-1].
-     - Not built yet. Step 3 (filter schematic and the loop, step, coef and
-       pole benches) adds a schematic run with an ideal OTA and u = 0 whose
-       output must change sign every cycle, and the sign of p in the coef
-       fixture.
+     - ``test_crossed_cr_makes_the_output_change_sign_every_cycle`` runs the
+       schematic netlist of ``hpf1`` with the fixture OTA in place of
+       ``hpf1_ota``, one cycle of u = -Vref/2 and then six of u = 0, and the
+       output must change sign every cycle by more than 0.1 V.
+       ``test_uncrossed_cr_fails_the_sign_check`` wires Cr to its own half in
+       a copy, which must fail. The sign of p in the coef fixture comes with
+       the coef bench.
    * - R2
      - An nfet_01v8 pair with its gates at 0.9 V leaves its tail in triode
        at ss and -40 C. A higher common mode puts the summing-node switches
@@ -87,10 +94,12 @@ plan" (sections R1 to R9) with its failing case, severity, fix and cover.
        slewing. The tail-at-double-L fault names loop_ugf as the row that
        breaks, since the 143 MHz loop leaves slew about four times above
        its limit.
-     - Not built yet. Step 3 adds the slew fixture, an OTA with a clipped
-       output current checked against I/C. Step 7 (extracted sign-off at
-       all corners with Monte Carlo, the remaining faults and the crossings)
-       adds the tail fault.
+     - ``test_clipped_output_current_slews_at_i_over_c``, a fixture OTA whose
+       output current is limited to 300 uA, against 2 imax over the phase 2
+       load within 10 %. ``tests/test_sim.py`` checks the fit on a ramp with
+       and without a feedthrough dip, in both directions. The fault
+       tail_double_l doubles the tail length and must fail
+       loop_ugf/schematic, which it does in the sign-off run.
    * - R4
      - Phase 2 OTA noise read at the output weighs e2 by 49 in power where
        the held charge gives 25, and adding the phases as powers loses the
@@ -109,13 +118,13 @@ plan" (sections R1 to R9) with its failing case, severity, fix and cover.
      - high
      - Floating nodes are held through 1e9 H inductors from sources at
        their transient values.
-     - Not built yet for the filter. The node comparison planned with it
-       cannot fail (section 3, case 4), so the check compares the OTA
-       outputs instead. The OTA deck of step 1 already does so for the OTA
-       alone, and prints as hold_error_mv the larger distance of outp and
-       outn at the held operating point from their transient values, which
-       no row judges yet. Step 3 adds a leaky fixture node, which must pass
-       on the inductor and fail on a 1 TOhm resistor.
+     - The loop bench holds sump, sumn and cmc through 1e9 H inductors at
+       every corner and fails its run beyond 5 mV (section 3, case 4).
+       ``test_leaky_node_at_125c_holds_on_the_inductor`` puts an off nfet of
+       20 um on a summing node of the fixture filter at tt_hot, which passes,
+       and ``test_leaky_node_at_125c_fails_on_a_resistor`` holds the same node
+       through 1 TOhm, which must fail. The OTA deck of step 1 holds the CMFB
+       node in the same way, judged by the row ota_hold.
    * - R6
      - A capacitor-ratio error d and an incomplete transfer e each move
        1 - p by about 2d and 2e whatever A0 is, so the leak-ratio window
@@ -137,8 +146,9 @@ plan" (sections R1 to R9) with its failing case, severity, fix and cover.
        samples, a bench run averages under 20 s, and ``.ci/run`` is timed on
        two cores before the corners and faults are fixed.
      - A timed run of ``.ci/run`` under taskset on two cores, reported in
-       the closing note of each step that adds runs. The 20 s budget first
-       applies to the benches of step 3.
+       the closing note of each step that adds runs. On one thread the loop
+       and step benches take the times of "hpf1 filter", section 7, on the
+       schematic netlist.
    * - R8
      - At Cs = 3.5 pF the capacitor array with separate bottom plates and a
        ring of dummies takes 41600 to 51600 um2, 2.8 to 3.4 times the
@@ -159,8 +169,12 @@ plan" (sections R1 to R9) with its failing case, severity, fix and cover.
      - medium
      - The loop bench probes both phases, and the rows hold the lower unity
        frequency and the worse margin.
-     - Not built yet. Step 3 adds the loop fixture of a single-pole OTA of
-       known beta and GBW, run in both phases.
+     - The loop bench probes phase 1 and phase 2 and prints the lower unity
+       frequency and the worse margin, which the rows judge on the schematic
+       at every corner. ``test_phase_one_loop_against_hand`` and
+       ``test_phase_two_loop_against_hand`` run the fixture filter with a
+       single-pole OTA of 40 mS and hold each phase's unity frequency and
+       margin within 2 % of gm beta over the output's admittance.
 
 3 Cases of the second review
 ============================
@@ -195,14 +209,16 @@ yet.
        0.0115, close to the whole leak of 0.0141 that 50 dB of gain gives.
        No row limits p at the specified clock.
      - high
-     - The step bench runs a third time with the phase 1 before the measured
-       phase 2 made ten times longer, and the difference of the two phase 2
-       end values enters settle_pct, which is the greatest of the three
-       errors. The step leaves one output near 1.0 V before that phase 1,
-       where the Cr switches are weakest at ss and -40 C.
-     - Step bench. A fixture with resistor switches on Cr of known capture
-       error e must print settle_pct near 2e, where the comparisons of the
-       output alone read under 0.1 %.
+     - The step bench compares its run with one reference in which the
+       phase 1 before each transfer, the transfer and the phase 1 after it
+       are all ten times longer, at the end of each transfer and of the
+       phase 1 after it (case 7 replaced the greatest of separate runs). Each
+       transfer swings one output between 0.65 and 1.15 V, and each input
+       plate of Cs moves by Vref in its phase 1.
+     - Step bench, at every corner on the schematic.
+       ``test_combined_settling_error_fails_where_each_partial_passes`` runs
+       the fixture filter with 12 Ohm in its phase 1 switches, whose capture
+       error shows only against a reference with a long phase 1.
    * - 2
      - No bench drives x. A crossing of inp and inn inside ``hpf1`` forms
        u = -x - y Vref. The coef bench varies only the decisions and still
@@ -253,17 +269,20 @@ yet.
        outputs. A0, loop gain, margin and noise would then be taken at a
        bias that the clocked filter never has.
      - high
-     - The check compares the OTA outputs in the held phase, differential
-       and common mode, with their transient values at the end of that
-       phase, and fails beyond 5 mV on either. The bench corrects the held
-       sources a fixed number of times, each time by the remaining output
-       error over the measured gain from that source to the output, and
-       fails if the outputs are still out. The held-node comparison is
-       dropped.
-     - Every bench that holds nodes (loop, coef, and noise in step 4). The
-       check must pass at 4.9 mV and fail at 5.1 mV, in the differential
-       and the common mode. A run with 1 mV added to one held source after
-       the correction must fail, and so must the 1 TOhm case of R5.
+     - Each hold source follows the output error with about unit gain,
+       differential on the summing nodes and common mode on the CMFB node,
+       through four operating points, and is then frozen. At the frozen
+       point the outputs, differential and common mode, are compared with
+       their transient values at the end of the phase, and each hold source
+       with its net's transient value. The bench fails beyond 5 mV on any of
+       them.
+     - The loop bench at every corner on the schematic. ``tests/test_sim.py``
+       holds the check at 4.99 and 5.01 mV, with unequal moves in both
+       orders and a garbled value.
+       ``test_millivolt_on_a_held_source_fails_the_hold_check`` adds 1 mV to
+       the phase 2 summing-node source after the servo is frozen, which must
+       fail, and the 1 TOhm case of R5 must fail too. The coef and noise
+       benches will use the same hold.
 
    * - 5
      - The first drawn OTA mirrors 0.6 mA into each sink where half of the
@@ -358,3 +377,79 @@ qh = 0.005.
      - -0.001003
      - 0.997755
      - +0.998758
+
+5 Cases of the later reviews
+============================
+
+The review of the fixed bench methods and the held-out checks of the noise
+basis raised six more cases, numbered on from the second review. The
+following table gives each with the rule that the project adopts and its
+cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule
+     - Covered by
+   * - 6
+     - A pole computed from the netlist's own ratios carries a drawn ratio
+       error on both sides. Cr of 15 units against Ci's 8 reads
+       pole.error = 0 and passes the gain row.
+     - high
+     - pole.error is the fitted p minus the thesis pole for the measured A0,
+       and the pole of section 4 is printed only as a diagnostic.
+     - Not built yet. The pole bench of step 3 adds ideal-OTA fixtures at
+       r = 2.02 and r = 1.875, which must fail the row.
+   * - 7
+     - Against a long phase 2 alone the error of a 1.238 V reversal is
+       0.087 %, against a long phase 1 alone 0.039 %, and against one run
+       with both long 0.126 %, their sum, which fails.
+     - high
+     - One reference run with both the phase 1 before a transfer and the
+       transfer ten times longer sets settle_pct. The separate runs are
+       printed as settle_phase2_pct and settle_phase1_pct and judge nothing.
+     - ``test_combined_settling_error_fails_where_each_partial_passes``: the
+       fixture filter with a 12.5 mS OTA and 12 Ohm in its phase 1 switches
+       reads over 0.1 % against the long reference while each separate run
+       reads under it. ``tests/test_sim.py`` checks that settle_pct takes
+       the largest error in both orders.
+   * - 8
+     - Random decisions walk the output of the coef bench out of its swing
+       within 4 to 10 cycles, and the fit of the clipped record fails the
+       gain row.
+     - high
+     - The decisions come from a first-order loop around the ideal filter,
+       and the record ends near zero.
+     - Not built yet. The coef bench of step 3 adds a fixture whose output
+       stays inside the swing over the whole record.
+   * - 9
+     - The locked pending list was read as refusing the project's own rows.
+     - checked
+     - No change. The list holds hpf1:spec:*, the unbuilt faults and
+       brief:*, and refuses only items once met.
+     - ``signoff lock`` in every sign-off run.
+   * - 10
+     - The crossed Cr leaves the common mode a pole at 1 + r = 3 that only
+       the CMFB holds, and a slow CMFB or a start far from vcm runs away.
+     - medium
+     - The step bench starts from power-up with every capacitor discharged,
+       and fails unless the output common mode lies within 10 mV of vcm at
+       the end of phase 2 of the two cycles before the steps.
+     - The step bench at every corner on the schematic, after 33 cycles.
+       ``tests/test_sim.py`` holds the check at 9.99 and 10.01 mV and on a
+       garbled value. Its first runs found the bias of the OTA stuck with no
+       current from power-up, which a start-up device MST now lifts. A first
+       MST, from vbp to vbnc, left the bias stuck at ss_cold, where the
+       output common mode had moved 277 mV from vcm after 32 cycles.
+   * - 11
+     - trnoise gives a new waveform in every run, whatever the seed.
+     - medium
+     - Noise fixtures use trrandom or a fixed-seed sequence played as a PWL
+       source.
+     - Not built yet. The noise fixtures of step 4 must give equal figures
+       on two runs.
+

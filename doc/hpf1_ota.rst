@@ -16,7 +16,9 @@ bias branches are fed from one reference current, and a switched-capacitor
 CMFB senses the outputs through two capacitors and refreshes two more from
 vcm and the reference's gate voltage in phase 1. Each sink mirrors half the
 tail current plus its output branch current, so the refresh reference puts
-the outputs at vcm when the sink gates sit at that voltage.
+the outputs at vcm when the sink gates sit at that voltage. A start-up device
+lifts the cascode bias out of the state where the bias branches carry no
+current.
 
 The sizes in ``design/hpf1.yaml`` are a hand-chosen starting point. They were
 worked out from the gm/ID tables of "Device and switch tables" and short
@@ -72,15 +74,15 @@ mirror ratios at 40 uA.
      - Role
    * - tail
      - pfet_01v8
-     - 1540
+     - 1740
      - 0.35
-     - 6.16 mA
-     - tail, mirrors bias_p 154 to 1
+     - 6.96 mA
+     - tail, mirrors bias_p 174 to 1
    * - input
      - pfet_01v8
      - 1920
      - 0.25
-     - 3.08 mA
+     - 3.48 mA
      - input pair, each side
    * - psrc
      - pfet_01v8
@@ -102,10 +104,10 @@ mirror ratios at 40 uA.
      - NMOS cascode
    * - sink
      - nfet_01v8
-     - 460
+     - 510
      - 0.5
-     - 3.68 mA
-     - folding sink, mirrors bias_n 92 to 1
+     - 4.08 mA
+     - folding sink, mirrors bias_n 102 to 1
    * - bias_n, bias_nc
      - nfet_01v8
      - 5, 10
@@ -124,9 +126,29 @@ mirror ratios at 40 uA.
      - 2, 0.5
      - 40 uA
      - diodes that set the cascode gates vbnc and vbpc
+   * - startup
+     - nfet_01v8
+     - 1
+     - 2
+     - off
+     - MST, from vdd to vbnc with its gate on ibias
 
-The CMFB plates are 8 by 8 um for sensing and 6 by 6 um for the refresh. The
-switches are 2 um wide at 0.15 um.
+The CMFB plates are 16 by 16 um for sensing and 12 by 12 um for the refresh.
+The switches are 2 um wide at 0.15 um.
+
+From a power-up with every node at zero, vbp rises to the supply while vbnc
+stays too low for the reference cascode MB1C, and the reference branch takes
+none of the 40 uA, so ibias rises without bound. MST then conducts from vdd
+into vbnc until MB1C takes the reference current. Once biased, ibias sits 0.24
+to 0.38 V below vbnc at every corner in the ota_op runs below, and MST is off.
+The first step bench of the filter found the stuck state, and an MST from vbp
+to vbnc that was tried first gave a second stuck state at sf_cold.
+
+The first hand sizing had plates of 8 and 6 um and a tail of 6.16 mA. The
+larger plates shorten the recovery of the output common mode after the
+charge that Cr of the filter draws in phase 1, which set the settling of the
+filter, and the tail was raised to hold the loop row with their extra load.
+"hpf1 filter", section 5, gives the figures.
 
 4 Hand calculation
 ==================
@@ -139,12 +161,12 @@ tolerance. The pair's signal current splits at the folding node between the
 cascode (gm plus gmb) and the sink's and pair's output conductances, which
 leaves 0.84 of it for the output. The load is cload, Ci in series with Cs, Cr
 and the pair's input capacitance, the CMFB plates and the cascode drains,
-6.84 pF in all.
+7.45 pF in all.
 
 The hand values are compared with the schematic benches at tt in the following
 table. ``tests/test_ota.py`` repeats the comparison in every test run with a
-tolerance of 10 %. The figures below were taken from that comparison on
-2026-12-22.
+tolerance of 10 %. The figures below were taken from the same functions and
+benches on 2026-12-22, with the sizing of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -155,27 +177,27 @@ tolerance of 10 %. The figures below were taken from that comparison on
      - Simulated
      - Bench
    * - tail current
-     - 6.16 mA
-     - 6.33 mA
+     - 6.96 mA
+     - 7.14 mA
      - ota_devices
    * - sink current
-     - 3.68 mA
-     - 3.77 mA
+     - 4.08 mA
+     - 4.18 mA
      - ota_devices
    * - branch current
      - 0.60 mA
      - 0.61 mA
      - ota_devices
    * - GBW with the phase 2 load
-     - 780 MHz
-     - 731 MHz
+     - 773 MHz
+     - 743 MHz
      - ota_op
    * - supply current
-     - 7.48 mA
-     - 7.67 mA
+     - 8.28 mA
+     - 8.48 mA
      - ota_op
 
-Without the split at the folding node the hand GBW is 930 MHz, 27 % high,
+Without the split at the folding node the hand GBW is 937 MHz, 26 % high,
 and the test holds that case as a miss.
 
 5 Results
@@ -219,9 +241,9 @@ following table.
      - at most 1 mV
      - held CMFB node against its transient value
 
-The extracted figures of ``signoff run signoff/hpf1.toml`` on 2026-12-22
-(commit 368a6fa) are given in the following table at tt, ss_cold and ff_hot,
-with the worst corner of each row last.
+The extracted figures of ``signoff run signoff/hpf1.toml`` on 2026-12-22, at
+the commit that adds "hpf1 filter", are given in the following table at tt,
+ss_cold and ff_hot, with the worst corner of each row last.
 
 .. list-table::
    :header-rows: 1
@@ -233,49 +255,49 @@ with the worst corner of each row last.
      - ff_hot
      - Worst
    * - A0 (dB)
-     - 64.1
-     - 66.3
-     - 60.2
-     - 60.2 at ff_hot
-   * - loop unity frequency (MHz)
-     - 187.9
-     - 225.7
-     - 151.3
-     - 151.3 at ff_hot
-   * - phase margin (deg)
-     - 79.4
-     - 78.1
-     - 80.4
-     - 78.1 at ss_cold
-   * - output common mode (V)
-     - 0.894
-     - 0.888
-     - 0.903
-     - 0.888 at ss_cold
-   * - gain at the swing edges (dB)
+     - 64.2
+     - 66.4
      - 60.3
-     - 63.6
-     - 54.0
-     - 54.0 at ff_hot
+     - 60.3 at ff_hot
+   * - loop unity frequency (MHz)
+     - 191.9
+     - 228.8
+     - 153.0
+     - 153.0 at ff_hot
+   * - phase margin (deg)
+     - 79.6
+     - 78.0
+     - 81.4
+     - 78.0 at ss_cold
+   * - output common mode (V)
+     - 0.896
+     - 0.892
+     - 0.904
+     - 0.892 at ss_cold
+   * - gain at the swing edges (dB)
+     - 60.4
+     - 63.7
+     - 54.2
+     - 54.2 at ff_hot
    * - hold error (mV)
-     - 0.06
-     - 0.002
-     - 0.13
-     - 0.13 at ff_hot
+     - 0.07
+     - 0.02
+     - 0.12
+     - 0.12 at ff_hot
    * - supply current (mA)
-     - 7.67
-     - 7.53
-     - 7.85
-     - 7.86 at fs_hot
+     - 8.48
+     - 8.32
+     - 8.69
+     - 8.69 at fs_hot
    * - GBW (MHz)
-     - 644
-     - 758
-     - 530
-     - 530 at ff_hot
+     - 654
+     - 766
+     - 539
+     - 539 at ff_hot
 
-The loop unity frequency holds its bound with 5.8 % to spare at ff_hot, the
-narrowest margin of the six rows. Extraction lowers it by about 5 % against
-the schematic.
+The loop unity frequency holds its bound with 7.0 % to spare at ff_hot, the
+narrowest margin of the six rows. With the plates of 16 and 12 um and the
+tail of the first sizing it was 142.4 MHz there.
 
 The least saturation margin, VDS less VDSAT, comes from ``ota_devices`` on the
 schematic netlist with outputs at vcm, since the extracted netlist names no
@@ -326,15 +348,15 @@ each matched pair. ``signoff/hpf1.toml`` does not name it.
 
 The layout follows the design file through ``make layout``. Each device
 group sits in its own row inside a guard ring, and the input pair is
-interdigitated. The cell is 24167 um2 in the LVS of the signoff run above,
-clean in DRC and LVS, and both planted faults of ``signoff/hpf1.toml`` are
-caught. The rows are single rows of fingers, so the cell is 128.8 um wide and
-187.7 um tall, and no row is folded yet.
+interdigitated. The cell is 26434 um2 in the LVS of the signoff run above,
+clean in DRC and LVS, and the planted faults of ``signoff/hpf1.toml`` are
+caught. The rows are single rows of fingers, so the cell is 134.0 um wide and
+197.3 um tall, and no row is folded yet.
 
 8 Open points
 =============
 
-The supply current is 7.5 to 7.9 mA, against the stretch row of 400 uA for
-the whole filter, which remains out of reach by about a factor of 19. The
-phase 1 loop, with beta near 0.92 and a heavier load, is not measured here.
-It is measured by the loop bench of the filter, which is not built yet.
+The supply current is 8.3 to 8.7 mA, against the stretch row of 400 uA for
+the whole filter, which remains out of reach by about a factor of 22. The
+phase 1 loop, with its higher beta and the load of Cr, is not measured here.
+The loop bench of the filter measures it, as "hpf1 filter" describes.
