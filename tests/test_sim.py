@@ -265,6 +265,13 @@ def test_loop_without_a_crossing_fails():
         loop.margin(FREQUENCY, single_pole(1e12, 1e3), "test")
 
 
+def test_loop_that_crosses_unity_twice_fails():
+    ratio = FREQUENCY / 2e9
+    resonant = single_pole(1000, 1e5) * (1 + 1j * ratio / (1 - ratio**2 + 0.02j))
+    with pytest.raises(bench.BenchError, match="rises above unity again"):
+        loop.margin(FREQUENCY, resonant, "test")
+
+
 def test_loop_below_unity_fails():
     with pytest.raises(bench.BenchError, match="below unity"):
         loop.margin(FREQUENCY, single_pole(0.5, 1e3), "test")
@@ -273,6 +280,16 @@ def test_loop_below_unity_fails():
 def test_positive_feedback_fails():
     with pytest.raises(bench.BenchError, match="does not feed back negatively"):
         loop.margin(FREQUENCY, -single_pole(1000, 1e5), "test")
+
+
+@pytest.mark.parametrize("turn, fails", [(44.0, False), (46.0, True)])
+def test_loop_sign_limit(turn, fails):
+    turned = single_pole(1000, 1e5) * np.exp(-1j * np.radians(turn))
+    if fails:
+        with pytest.raises(bench.BenchError, match="does not feed back negatively"):
+            loop.margin(FREQUENCY, turned, "test")
+    else:
+        loop.margin(FREQUENCY, turned, "test")
 
 
 def test_garbled_loop_fails():
@@ -330,6 +347,14 @@ def test_slew_of_garbled_data_fails():
         step.slew(times[:-1], values, 0.0, 19e-9)
     with pytest.raises(bench.BenchError, match="moved by"):
         step.slew(times, np.zeros_like(times), 0.0, 19e-9)
+
+
+def test_slowest_transfer_in_either_order():
+    assert step.slowest([120e6, 90e6]) == step.slowest([90e6, 120e6]) == 90e6
+    # a transfer against its direction reads negative and is the slowest
+    assert step.slowest([120e6, -5e6]) == -5e6
+    with pytest.raises(bench.BenchError, match="no finite slope"):
+        step.slowest([120e6, math.nan])
 
 
 def test_settling_takes_the_largest_error_in_either_order():

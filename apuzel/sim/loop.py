@@ -37,6 +37,10 @@ def unity(frequency: np.ndarray, gain: np.ndarray, what: str) -> tuple:
         raise bench.BenchError(f"{what}: no unity crossing up to {frequency[-1]:g} Hz")
     upper = below[0]
     lower = upper - 1
+    if np.any(magnitude[upper:] > 0):
+        again = frequency[upper + int(np.argmax(magnitude[upper:] > 0))]
+        raise bench.BenchError(f"{what}: rises above unity again at {again:g} Hz, so no single "
+                               "unity frequency and margin can be read")
     share = magnitude[lower] / (magnitude[lower] - magnitude[upper])
     log_f = np.log10(frequency[lower]) + share * (np.log10(frequency[upper]) - np.log10(frequency[lower]))
     angle = phase[lower] + share * (phase[upper] - phase[lower])

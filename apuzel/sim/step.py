@@ -80,6 +80,13 @@ def slew(times: np.ndarray, values: np.ndarray, begin: float, end: float) -> flo
     return fitted * np.sign(change)
 
 
+def slowest(rates: list) -> float:
+    """The lower slew of the transfers, each signed in its own direction."""
+    if not rates or not all(np.isfinite(rates)):
+        raise bench.BenchError("slew: a transfer gave no finite slope")
+    return min(rates)
+
+
 def settling(short: list, reference: list, full_scale: float) -> float:
     """Largest error of the short run against the reference, % of full scale."""
     if len(short) != len(reference) or not short:
@@ -214,7 +221,7 @@ def measure(conditions: bench.Conditions, operating: bench.Operating) -> dict:
         rates.append(slew(short.times, short.output, begin, short.plan.sample(index, 2)))
     figures["slew_rise_v_us"] = rates[0] / 1e6
     figures["slew_fall_v_us"] = rates[1] / 1e6
-    figures["slew_v_us"] = min(rates) / 1e6
+    figures["slew_v_us"] = slowest(rates) / 1e6
 
     # settling against one run with both phases long, and the partial runs
     full_scale = 2 * conditions.vref
