@@ -217,6 +217,10 @@ edit finds the OTA as the instance of ``hpf1_ota`` in the schematic netlist,
 and as the transistors with their gates on the cascode bias in a flat
 netlist. Capacitors between an output and its summing node move with Ci.
 
+A loop gain whose phase at 10 Hz lies more than 45 degrees from zero, which
+is no negative feedback, or which rises above unity again after its first
+crossing fails the run.
+
 The transient runs 34 cycles from power-up with u = 0, x = +Vref and y = +1,
 so that the output stays at zero. Phase 2 is held at the end of cycle 33 and
 phase 1 at the end of cycle 34. The bench prints the following figures.
@@ -425,10 +429,10 @@ clocked conductances in place of the switches, and
      - the loop script prints its figures on the fixture, and both scripts
        fail on a missing and on a garbled netlist
    * - checks and edits
-     - the hold, common-mode, slew, settling, supply and sign checks just
-       either side of their limits, in both orders where a worst is taken,
-       and on garbled data, and the netlist edits on a hierarchical and a
-       flat netlist
+     - the hold, common-mode, loop, slew, settling, supply and sign checks
+       just either side of their limits, in both orders where a worst is
+       taken, and on garbled data, and the netlist edits on a hierarchical
+       and a flat netlist
 
 ``tests/test_benches.py`` holds the simulated cases and ``tests/test_sim.py``
 the rest.
