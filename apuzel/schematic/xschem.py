@@ -319,7 +319,7 @@ def symbol_text(cell: str = ota.CELL) -> str:
 
 
 # ---------------------------------------------------------------- netlist
-def _logical_lines(text: str) -> list[str]:
+def logical_lines(text: str) -> list[str]:
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -342,7 +342,7 @@ def read_subckt(path: Path, cell: str = ota.CELL) -> tuple[list[str], list[list[
     ports = None
     elements = []
     ended = False
-    for line in _logical_lines(path.read_text()):
+    for line in logical_lines(path.read_text()):
         words = line.split()
         keyword = words[0].lower()
         if ports is None:

@@ -5,6 +5,7 @@
 import os
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -480,3 +481,15 @@ def check_hold(error_mv: float, where: str):
 def report(prefix: str, figures: dict):
     for name, value in figures.items():
         print(f"{prefix}{name} = {value:.6g}")
+
+
+def command(name: str, measure) -> int:
+    """A command bench of signoff: figures on standard output, or an error and code 1."""
+    try:
+        conditions = from_environment()
+        figures = measure(conditions, load_operating())
+    except (BenchError, netlist.NetlistError, raw.RawError, OSError, KeyError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    report("", figures)
+    return 0

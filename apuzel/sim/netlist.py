@@ -5,6 +5,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from apuzel.schematic.xschem import logical_lines
+
 FILTER   = "hpf1"
 OTA      = "hpf1_ota"
 MIM      = "sky130_fd_pr__cap_mim_m3_1"
@@ -70,21 +72,6 @@ class Subckt:
 
 
 # ---------------------------------------------------------------- reading
-def logical_lines(text: str) -> list[str]:
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError("netlist begins with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 # Node count of each element letter; X and M are read from their words
 TWO_NODES = set("rclvibdfhkegst")
 
@@ -126,7 +113,11 @@ def read(path: Path) -> Netlist:
         raise NetlistError(f"netlist missing: {path}")
     subckts = Netlist()
     current = None
-    for line in logical_lines(path.read_text(errors="replace")):
+    try:
+        lines = logical_lines(path.read_text(errors="replace"))
+    except ValueError as error:
+        raise NetlistError(f"{path}: {error}") from error
+    for line in lines:
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
