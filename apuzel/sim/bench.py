@@ -115,12 +115,12 @@ def for_corner(name: str, netlist_path: Path, folder: Path, limits: Path = spec.
 # ---------------------------------------------------------------- operating values
 @dataclass(frozen=True)
 class Operating:
-    vcm:       float
-    vcmi:      float
-    ibias:     float
-    edge:      float
+    vcm:        float
+    vcmi:       float
+    ibias:      float
+    edge:       float
     nonoverlap: float
-    delay:     float
+    delay:      float
 
 
 def operating(design: dict) -> Operating:

@@ -15,9 +15,6 @@ CASCODES = ("vbpc", "vbnc")
 # Halves of the filter: OTA output, summing node fed back through Ci
 HALVES = (("outp", "sumn"), ("outn", "sump"))
 
-# Nets that float in a static phase
-HELD = ("sump", "sumn", "cmc")
-
 # Prefix of the nets that the edits bring to the top level
 PREFIX = "probe_"
 
@@ -41,8 +38,6 @@ class Element:
 
     @property
     def model(self) -> str:
-        if self.kind == "x":
-            return self.words[self.nodes.stop]
         return self.words[self.nodes.stop] if len(self.words) > self.nodes.stop else ""
 
     @property
@@ -72,8 +67,8 @@ class Subckt:
 
 
 # ---------------------------------------------------------------- reading
-# Node count of each element letter; X and M are read from their words
-TWO_NODES = set("rclvibdfhkegst")
+# Node count of each element letter but X, whose nodes run to its subcircuit's name
+NODES = {**dict.fromkeys("megs", 4), **dict.fromkeys("rclvibdfhk", 2)}
 
 
 def _element(words: list[str], where: str) -> Element:
@@ -84,16 +79,9 @@ def _element(words: list[str], where: str) -> Element:
         if last < 2:
             raise NetlistError(f"{where}: instance without nodes: {' '.join(words)}")
         return Element(list(words), slice(1, last))
-    if kind == "m":
-        count = 4
-    elif kind in ("e", "g"):
-        count = 4
-    elif kind in ("s",):
-        count = 4
-    elif kind in TWO_NODES:
-        count = 2
-    else:
+    if kind not in NODES:
         raise NetlistError(f"{where}: element of unknown kind: {' '.join(words)}")
+    count = NODES[kind]
     if len(words) < count + 1:
         raise NetlistError(f"{where}: element with too few nodes: {' '.join(words)}")
     return Element(list(words), slice(1, 1 + count))
@@ -186,7 +174,7 @@ def _is_feedback_cap(element: Element, output: str, summing: str) -> bool:
     return capacitor and set(element.terminals) == {output, summing}
 
 
-def _drives_output(element: Element, subckts: dict) -> bool:
+def _drives_output(element: Element) -> bool:
     if element.kind == "x" and element.model == OTA:
         return True
     # a flat netlist: the output cascodes, gates on their bias nets
@@ -217,7 +205,7 @@ def insert_probes(subckts: dict) -> dict:
         for element in plates:
             element.rename(output, PREFIX + "ci_" + output)
 
-        drivers = [e for e in top.elements if output in e.terminals and _drives_output(e, subckts)]
+        drivers = [e for e in top.elements if output in e.terminals and _drives_output(e)]
         if not drivers:
             raise NetlistError(f".subckt {FILTER} has no OTA device that drives {output}")
         for element in drivers:
