@@ -125,7 +125,7 @@ def control(plan: bench.Schedule, held: dict, vdd: float) -> list[str]:
             f"write op{which}.raw v(outp) v(outn) {held_vectors} {hold_vectors}",
             *_inject(voltage, True),
             AC_SWEEP,
-            f"write ac{which}v.raw {' '.join(forward + back)} v(sump) v(sumn) v(outp) v(outn)",
+            f"write ac{which}v.raw {' '.join(forward + back)} v(sump) v(sumn)",
             *_inject(voltage, False),
             *_inject(current, True),
             AC_SWEEP,
