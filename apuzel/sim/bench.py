@@ -480,6 +480,53 @@ def hold_error(transient: dict, held: dict) -> float:
     return 1e3 * max(abs(move) for move in moves)
 
 
+def hold_control(levels: dict, held: dict, tag) -> list[str]:
+    """Control lines of a static phase: servo to the transient's outputs, then the frozen point.
+
+    The transient's values must stand in the variables t<tag>_outp, t<tag>_outn
+    and h<tag>_<key> of every held net.
+    """
+    lines = [f"alter v{name} dc = {value:.9g}" for name, value in levels.items()]
+    lines += [f"alter vtarget_p dc = $t{tag}_outp", f"alter vtarget_n dc = $t{tag}_outn"]
+    lines += [f"alter vzero_{key} dc = $h{tag}_{key}" for key in held]
+    lines += ["alter vservo dc = 1", "op", f"repeat {SERVO_STEPS}"]
+    follow = []
+    for key, name in held.items():
+        follow += [f"  let next = v({name})", f"  alter vzero_{key} dc = next"]
+    lines += follow + ["  op", "end"]
+    lines += [line.strip() for line in follow]
+    lines += ["alter vservo dc = 0", "op"]
+    return lines
+
+
+def transient_values(held: dict, tag, instant: float) -> list[str]:
+    """Control lines that keep the outputs and held nets at an instant of the transient."""
+    lines = []
+    for key, name in held.items():
+        lines += [f"meas tran h{tag}_{key} find v({name}) at={instant:.9e}",
+                  f"set h{tag}_{key} = \"$&h{tag}_{key}\""]
+    for output in ("outp", "outn"):
+        lines += [f"meas tran t{tag}_{output} find v({output}) at={instant:.9e}",
+                  f"set t{tag}_{output} = \"$&t{tag}_{output}\""]
+    return lines
+
+
+def held_point_error(transient_path: Path, point_path: Path, instant: float, held: dict) -> float:
+    """Outputs and hold sources at a frozen held point against the transient, in mV.
+
+    A hold source, not its net, is compared, since a hold that leaks shows as a
+    source that the servo had to move away from its net.
+    """
+    names = ("outp", "outn", *held.values())
+    transient = waveform(transient_path, tuple(f"v({name})" for name in names))
+    times = np.real(transient["time"])
+    during = {name: at(times, np.real(transient[f"v({name})"]), instant) for name in names}
+    sources = {"outp": "outp", "outn": "outn", **{name: f"hold_{key}" for key, name in held.items()}}
+    point = waveform(point_path, tuple(f"v({node})" for node in sources.values()))
+    frozen = {name: float(np.real(point[f"v({node})"][0])) for name, node in sources.items()}
+    return hold_error(during, frozen)
+
+
 def check_hold(error_mv: float, where: str):
     if not error_mv <= HOLD_LIMIT:
         raise BenchError(f"held point of {where} moved the outputs by {error_mv:.3g} mV, "
@@ -487,8 +534,10 @@ def check_hold(error_mv: float, where: str):
 
 
 def report(prefix: str, figures: dict):
+    """Figures as signoff reads them; a figure of several values prints a line for each."""
     for name, value in figures.items():
-        print(f"{prefix}{name} = {value:.6g}")
+        for item in (value if isinstance(value, (list, tuple)) else (value,)):
+            print(f"{prefix}{name} = {item:.6g}")
 
 
 def command(name: str, measure) -> int:

@@ -71,21 +71,6 @@ def schedule(conditions: bench.Conditions, operating: bench.Operating) -> bench.
     return bench.Schedule(cycles, conditions.half, operating)
 
 
-def _hold(levels: dict, held: dict, which: int) -> list[str]:
-    """Static phase, servo to the transient's outputs, then the frozen held point."""
-    lines = [f"alter v{name} dc = {value:.9g}" for name, value in levels.items()]
-    lines += [f"alter vtarget_p dc = $t{which}_outp", f"alter vtarget_n dc = $t{which}_outn"]
-    lines += [f"alter vzero_{key} dc = $h{which}_{key}" for key in held]
-    lines += ["alter vservo dc = 1", "op", f"repeat {bench.SERVO_STEPS}"]
-    follow = []
-    for key, net in held.items():
-        follow += [f"  let next = v({net})", f"  alter vzero_{key} dc = $&next"]
-    lines += follow + ["  op", "end"]
-    lines += [line.strip() for line in follow]
-    lines += ["alter vservo dc = 0", "op"]
-    return lines
-
-
 def _inject(source: str, on: bool) -> list[str]:
     magnitude = 1 if on else 0
     return [f"alter @{source}_p[acmag] = {magnitude}",
@@ -105,12 +90,7 @@ def control(plan: bench.Schedule, held: dict, vdd: float) -> list[str]:
         f"write tran.raw v(outp) v(outn) {held_vectors}",
     ]
     for which, instant in instants.items():
-        for key, net in held.items():
-            lines += [f"meas tran h{which}_{key} find v({net}) at={instant:.9e}",
-                      f"set h{which}_{key} = \"$&h{which}_{key}\""]
-        for output in ("outp", "outn"):
-            lines += [f"meas tran t{which}_{output} find v({output}) at={instant:.9e}",
-                      f"set t{which}_{output} = \"$&t{which}_{output}\""]
+        lines += bench.transient_values(held, which, instant)
 
     probes = {2: ("vpa", "ipa"), 1: ("vpb", "ipb")}
     for which in (2, 1):
@@ -121,7 +101,7 @@ def control(plan: bench.Schedule, held: dict, vdd: float) -> list[str]:
         lines += [
             "",
             f"* held phase {which}",
-            *_hold(plan.held_levels(index, which, vdd), held, which),
+            *bench.hold_control(plan.held_levels(index, which, vdd), held, which),
             f"write op{which}.raw v(outp) v(outn) {held_vectors} {hold_vectors}",
             *_inject(voltage, True),
             AC_SWEEP,
@@ -157,24 +137,11 @@ def phase_loop(folder, which: int) -> tuple:
 
 
 def hold_errors(folder, plan: bench.Schedule, held: dict) -> dict:
-    """Outputs and hold sources at each frozen held point against the transient.
-
-    A hold source, not its net, is compared, since a hold that leaks shows as a
-    source that the servo had to move away from its net.
-    """
+    """Outputs and hold sources at each frozen held point against the transient."""
     last = len(plan.cycles) - 1
-    names = ("outp", "outn", *held.values())
-    transient = bench.waveform(folder / "tran.raw", tuple(f"v({name})" for name in names))
-    sources = {"outp": "outp", "outn": "outn", **{net: f"hold_{key}" for key, net in held.items()}}
-    times = np.real(transient["time"])
-    errors = {}
-    for which, index in ((2, last - 1), (1, last)):
-        instant = plan.sample(index, which)
-        during = {name: bench.at(times, np.real(transient[f"v({name})"]), instant) for name in names}
-        point = bench.waveform(folder / f"op{which}.raw", tuple(f"v({node})" for node in sources.values()))
-        frozen = {name: float(np.real(point[f"v({node})"][0])) for name, node in sources.items()}
-        errors[which] = bench.hold_error(during, frozen)
-    return errors
+    return {which: bench.held_point_error(folder / "tran.raw", folder / f"op{which}.raw",
+                                          plan.sample(index, which), held)
+            for which, index in ((2, last - 1), (1, last))}
 
 
 def measure(conditions: bench.Conditions, operating: bench.Operating) -> dict:
