@@ -2,6 +2,7 @@
 # test_benches.py    loop and step benches on fixture filters
 # ------------------------------------------------------------------------
 
+import dataclasses
 import math
 import os
 import re
@@ -18,7 +19,10 @@ from apuzel.sim import bench, loop, step
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
-OPERATING = bench.operating(design.load(ROOT / design.DESIGN))
+# The fixture cases keep the clock that they were written for, 0.2 ns edges,
+# so that a change of the design's clock does not move their thresholds.
+OPERATING = dataclasses.replace(bench.operating(design.load(ROOT / design.DESIGN)),
+                                edge=0.2e-9, nonoverlap=0.5e-9, delay=0.5e-9)
 
 # Fixture values, as in tests/cases/ideal_filter.spice and filter_ota.spice
 CS, CI, CR, CIN, COUT = 4e-12, 8e-12, 16e-12, 1e-12, 0.5e-12
@@ -260,7 +264,7 @@ def test_loop_command_prints_its_figures(tmp_path):
     assert all(re.fullmatch(r"-?[0-9.e+-]+", value) for value in printed.values())
 
 
-@pytest.mark.parametrize("script", ["loop.py", "step.py"])
+@pytest.mark.parametrize("script", ["loop.py", "step.py", "coef.py", "pole.py"])
 def test_command_without_its_netlist_fails(tmp_path, script):
     environment = signoff_environment(tmp_path, fixture(tmp_path))
     environment["SIGNOFF_NETLIST"] = str(tmp_path / "missing.spice")
