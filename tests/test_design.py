@@ -149,7 +149,7 @@ def test_switch_on_the_wrong_channel_fails(edited, tmp_path):
 def test_committed_filter_settings(committed):
     settings = filter_cell.settings(committed)
     assert (settings.vcm, settings.vcmi) == (0.9, 0.35)
-    assert settings.dead_ns == pytest.approx(2 * 0.2 + 0.5 + 0.5)
+    assert settings.dead_ns == pytest.approx(2 * 0.5 + 0.5 + 0.5)
     assert settings.dead_ns < filter_cell.PHASE_NS / 4
 
 
