@@ -25,11 +25,12 @@ ota_op. No row of the specification reads its figures. The project's own rows
 of ``hpf1_ota`` do, at every corner on the extracted OTA, as "hpf1_ota OTA"
 describes. Step 2 builds the device and switch tables of every corner, which
 "Device and switch tables" describes. Step 3 has so far built the schematic
-of ``hpf1`` and its loop and step benches, which "hpf1 filter" describes.
-Their simulated tests are in ``tests/test_benches.py`` and the tests of their
-checks and netlist edits in ``tests/test_sim.py``. The coef and pole benches
-of step 3 are not built yet. A row whose test is not built yet says so and
-names the step that builds it.
+of ``hpf1`` and its loop, step, coef and pole benches, which "hpf1 filter"
+describes. The simulated tests of the loop and step benches are in
+``tests/test_benches.py``, the tests of their checks and netlist edits in
+``tests/test_sim.py``, and every test of the coef and pole benches in
+``tests/test_coef.py``. A row whose test is not built yet says so and names
+the step that builds it.
 
 2 Findings of the first review
 ==============================
@@ -57,8 +58,9 @@ plan" (sections R1 to R9) with its failing case, severity, fix and cover.
        ``hpf1_ota``, one cycle of u = -Vref/2 and then six of u = 0, and the
        output must change sign every cycle by more than 0.1 V.
        ``test_uncrossed_cr_fails_the_sign_check`` wires Cr to its own half in
-       a copy, which must fail. The sign of p in the coef fixture comes with
-       the coef bench.
+       a copy, which must fail. On the fixture filter the coef bench fits
+       p = +0.9988, the pole at z = -p
+       (``test_coef_of_the_ideal_filter_against_the_charge_balance``).
    * - R2
      - An nfet_01v8 pair with its gates at 0.9 V leaves its tail in triode
        at ss and -40 C. A higher common mode puts the summing-node switches
@@ -133,11 +135,18 @@ plan" (sections R1 to R9) with its failing case, severity, fix and cover.
        failed good filters at high A0.
      - high
      - A pole bench with phases ten times longer and outputs of a few tens
-       of millivolts compares p with the finite-gain pole for the extracted
-       ratios, at tt, within 0.001. The pole is the one of section 4, which
-       corrects the plan's formula (section 3, case 3).
-     - Not built yet. Step 3 adds the fixture of an ideal OTA with known A0
-       and known ratios, at the ratios of section 4.
+       of millivolts compares p with the thesis pole for the measured A0, at
+       tt, within 0.001. Section 5, case 6, replaced the finite-gain pole for
+       the extracted ratios by the thesis pole, and that pole, the one of
+       section 4, is printed as a diagnostic.
+     - The pole bench at tt on the schematic.
+       ``test_pole_error_at_r_of_two_against_the_charge_balance`` runs the
+       fixture filter with an OTA of A0 = 4000 and q = 0.125, whose
+       pole.error must lie within 1e-4 of the pole of section 4 minus the
+       thesis pole. ``test_fitted_pole_against_the_charge_balance_at_a0_of_1000``
+       holds the fitted p within 1e-4 of that pole at r = 1.98, 2.00 and 2.02
+       and with Ci doubled, and ``test_pole_just_past_the_row_fails`` sets r
+       for pole.error of +1.1e-3 and -1.1e-3, which the row must refuse.
    * - R7
      - Eleven corners of four benches with 30 samples on two rows and the
        fault runs take 52 to over 100 minutes at one minute a run, against
@@ -148,11 +157,12 @@ plan" (sections R1 to R9) with its failing case, severity, fix and cover.
        samples, a bench run averages under 20 s, and ``.ci/run`` is timed on
        two cores before the corners and faults are fixed.
      - A timed run of ``.ci/run`` under taskset on two cores, reported in
-       the closing note of each step that adds runs. On one thread the loop
-       and step benches take the times of "hpf1 filter", section 8, on the
-       schematic netlist. The step bench, with six transfers of four runs
-       each, takes over twice the 20 s, and the average holds only if the
-       benches still to come run shorter.
+       the closing note of each step that adds runs. On one thread the
+       loop, step, coef and pole benches take the times of "hpf1 filter",
+       section 9, on the schematic netlist. The step bench, with six
+       transfers of four runs each, takes three times the 20 s, and with the
+       41 runs of the coef bench the sign-off's bench runs average about
+       26 s, over the budget.
    * - R8
      - At Cs = 3.5 pF the capacitor array with separate bottom plates and a
        ring of dummies takes 41600 to 51600 um2, 2.8 to 3.4 times the
@@ -189,8 +199,7 @@ reported.
 Each was worked from the circuit values that it states, and case 3 from the
 charge balance of section 4. The following table gives each case with the
 rule that the project adopts and the bench that covers it. Every bench named
-here is built in step 3, except the noise bench of step 4, and none exists
-yet.
+here is built in step 3 and exists, except the noise bench of step 4.
 
 .. list-table::
    :header-rows: 1
@@ -233,15 +242,23 @@ yet.
      - high
      - ``hpf1`` forms u = x - y Vref with x = v(inp) - v(inn), and the
        modulator makes its inversion in its own wiring outside ``hpf1``. The
-       coef bench drives x with a fixed-seed pseudo-random sequence of its
-       own over plus and minus 0.5 V differential (0.65 to 1.15 V on each
-       input), fits v[n] = -p v[n-1] + gx x[n-1] - gy y[n-1] Vref + c, and
+       coef bench drives x with a sequence of its own, 40 evenly spaced
+       levels over plus and minus 0.5 V differential (0.65 to 1.15 V on each
+       input) in an order shuffled with a fixed seed, fits
+       v[n] = -p v[n-1] + gx x[n-1] - gy y[n-1] Vref + k y[n-2] + c, and
        prints gx and gy both as coef.gain, so the row judges each with its
-       sign. gain_coefficient runs at tt only, so the phase 1 comparison of
+       sign. The term k carries the charge that the plate switch leaves on
+       the summing node by the decision ("hpf1 filter", section 7). gain_coefficient runs at tt only, so the phase 1 comparison of
        case 1 is also run with one input near 1.0 V at every corner.
-     - Coef and step benches. A fixture with the input crossed inside the
-       block must print gx near -0.495. Fixtures with gx and gy unequal, in
-       both orders, must print both values.
+     - Coef bench, with gain_coefficient at its 30 samples at tt on the
+       schematic. ``test_input_crossed_inside_the_block_fails_the_gain_row``
+       swaps inp and inn inside the fixture block, which prints gx within
+       1e-3 of -0.4995 and fails the row while gy passes.
+       ``test_each_gain_just_past_its_limit_fails_the_gain_row`` puts one
+       gain 0.0005 under the row and the other 0.0005 over it, in both
+       orders, and both are printed under the name gain. The phase 1
+       comparison with one input near 1.0 V is the step bench's, whose
+       input plates of Cs move by Vref in their phase 1 at every corner.
    * - 3
      - The plan's pole (A0 + 1 - r + q)/(A0 + 1 + r + b + q) hardly depends
        on r, while the charge balance gives p near r - 1. At A0 = 1000,
@@ -253,15 +270,19 @@ yet.
        the two differ by that 2q/A0 alone (0.00002), so a fixture at r = 2
        shows neither fault.
      - high
-     - The pole bench compares the fitted p with p0 of section 4. qh holds
-       every capacitance that stays on the OTA input in both phases, the
-       input pair's gate capacitance included, and qs the parasitics of the
-       summing-node plates of Cs and Cr. b and r include extracted
-       capacitance in parallel with Cs, Cr and Ci. The thesis pole is still
-       printed beside p0.
-     - Pole bench. The ideal-OTA fixture runs at A0 = 1000 with r = 1.98,
-       2.00 and 2.02 and with the doubled-Ci ratios, and must print a
-       pole.error near zero against p0 of section 4 at each.
+     - The pole bench prints p0 of section 4 for the netlist's own ratios as
+       ratio_pole beside the fitted p, and judges the fitted p against the
+       thesis pole (section 5, case 6). qh holds every capacitance that
+       stays on the OTA input in both phases and qs the parasitics of the
+       summing-node plates of Cs and Cr. b, r, qh and qs are read from the
+       netlist's capacitors, extracted ones included, so the input pair's
+       gates and the switch junctions are missing from qh and qs, and
+       qh_fit gives the qh for which p0 equals the fitted p.
+     - Pole bench. ``test_fitted_pole_against_the_charge_balance_at_a0_of_1000``
+       runs the ideal-OTA fixture at A0 = 1000 with r = 1.98, 2.00 and 2.02
+       and with the doubled-Ci ratios, and the fitted p must lie within 1e-4
+       of p0 of section 4 at each. The bench prints p0 for the netlist's own
+       ratios as ratio_pole, and the thesis pole beside it.
    * - 4
      - The 5 mV held-node check cannot fail. At DC the 1e9 H inductor is a
        short, so a held node always equals its source. The OTA is open loop
@@ -285,8 +306,11 @@ yet.
        orders and a garbled value.
        ``test_millivolt_on_a_held_source_fails_the_hold_check`` adds 1 mV to
        the phase 2 summing-node source after the servo is frozen, which must
-       fail, and the 1 TOhm case of R5 must fail too. The coef and noise
-       benches will use the same hold.
+       fail, and the 1 TOhm case of R5 must fail too. The coef and pole
+       benches use the same hold, and
+       ``test_millivolt_on_a_held_source_fails_the_coef_hold_check`` repeats
+       the 1 mV case on the coef bench. The noise bench of step 4 will use it
+       as well.
 
    * - 5
      - The first drawn OTA mirrors 0.6 mA into each sink where half of the
@@ -409,8 +433,10 @@ cover.
      - high
      - pole.error is the fitted p minus the thesis pole for the measured A0,
        and the pole of section 4 is printed only as a diagnostic.
-     - Not built yet. The pole bench of step 3 adds ideal-OTA fixtures at
-       r = 2.02 and r = 1.875, which must fail the row.
+     - ``test_wrong_ratio_fails_the_pole_row`` runs the ideal-OTA fixture at
+       r = 2.02 and r = 1.875, and each must fail the row, while the pole of
+       the netlist's own ratios, printed as ratio_pole, lies within 2e-4 of
+       the fitted p and would have hidden the error.
    * - 7
      - Against a long phase 2 alone the error of a 1.238 V reversal is
        0.087 %, against a long phase 1 alone 0.039 %, and against one run
@@ -431,8 +457,15 @@ cover.
      - high
      - The decisions come from a first-order loop around the ideal filter,
        and the record ends near zero.
-     - Not built yet. The coef bench of step 3 adds a fixture whose output
-       stays inside the swing over the whole record.
+     - ``test_ideal_output_stays_inside_the_swing_over_the_record`` holds
+       the ideal output of the coef bench's sequence within Vref over the
+       record and the closing cycles, which end at zero, and
+       ``test_independent_decisions_leave_the_swing`` shows that random
+       decisions with the same inputs leave it. On the fixture filter the
+       measured record stays within Vref
+       (``test_measured_record_stays_inside_the_swing``), and
+       ``test_fit_recovers_a_known_filter`` recovers p, gx, gy, k and c of a
+       known filter within 1e-6.
    * - 9
      - The locked pending list was read as refusing the project's own rows.
      - checked
@@ -516,8 +549,9 @@ cover.
      - high
      - The limits file names the thesis pole, and the sizer holds A0 at tt
        above 2000 (q - 0.01).
-     - The limits file is the locked copy. The pole bench and the sizer's
-       constraint are not built yet.
+     - The limits file is the locked copy. The pole bench judges the thesis
+       pole at tt, where the schematic reads -7.86e-4 with qh_fit = 0.57
+       ("hpf1 filter", section 5). The sizer's constraint is not built yet.
    * - 18
      - The branch-current rule and the slew model rested on the old step
        bench.

@@ -127,11 +127,11 @@ tables at ss and -40 C.
    * - plate to vcmi
      - topp to vcmi
      - ck1
-     - nfet_01v8, 80 by 0.15
+     - nfet_01v8, 50 by 0.15
    * - plate to OTA
      - topp to sumn
      - ck2
-     - nfet_01v8, 80 by 0.15
+     - nfet_01v8, 50 by 0.15
    * - input
      - csp to inp
      - ck1d
@@ -153,17 +153,18 @@ In the n half the reference gates are swapped, csn to refn on ck2p and to
 refp on ck2n, so that the block forms u = x - y Vref. The pfet of the cross
 switch is three times the nfet's width, so that the gate has about the same
 resistance at an output near 1.15 V as near 0.65 V. Section 6 gives the
-reason.
+reason, and section 7 the reason for the width of the plate switches.
 
 3.3 Clocks
 ----------
 
 Each phase lasts half a period, 17.5 ns at Fs = 28.57 MHz. The clock edges of
-the design file are 0.2 ns, the non-overlap 0.5 ns and the delay of the
+the design file are 0.5 ns, the non-overlap 0.5 ns and the delay of the
 delayed copies 0.5 ns. The early clock opens the plate switches first, the
 delayed clock opens the signal switches 0.5 ns later, and the other phase
-begins 0.5 ns after that. The early clock of a phase begins to fall 1.2 ns
+begins 0.5 ns after that. The early clock of a phase begins to fall 1.5 ns
 before the phase ends, which is the sample instant of every figure below.
+The edges were 0.2 ns until the pole repair of section 7.
 
 4 Benches
 =========
@@ -172,7 +173,8 @@ before the phase ends, which is the sample instant of every figure below.
 --------------------
 
 The benches are command benches of ``signoff/hpf1.toml``, the scripts
-``benches/loop.py`` and ``benches/step.py`` over the package ``apuzel.sim``.
+``benches/loop.py``, ``benches/step.py``, ``benches/coef.py`` and
+``benches/pole.py`` over the package ``apuzel.sim``.
 Each reads the corner from signoff's environment, includes signoff's header
 and the netlist under test, and writes its decks, raw files and logs in its
 run folder. Every ngspice run takes one thread and the options reltol = 1e-4
@@ -191,14 +193,18 @@ file, and fs, Vref and cload from the corner.
 4.2 Held phases
 ---------------
 
-The loop bench holds a phase after its clocked transient. The nets that
-float in a static phase, the summing nodes sump and sumn and the CMFB node
-cmc, are held through 1e9 H inductors, which are stiff at DC and open in the
-transient and at 10 Hz and above. Each hold source follows the output error
-with about unit gain, differential on the summing nodes and common mode on
-cmc, and four operating points in a row bring the outputs to their values at
-the end of that phase in the transient. The servo is then frozen and one
-more operating point is taken.
+The loop, coef and pole benches hold a phase after their clocked transient.
+The nets that float in a static phase, the summing nodes sump and sumn and
+the CMFB node cmc, are held through 1e9 H inductors, which are stiff at DC
+and open in the transient and at 10 Hz and above. Each hold source follows
+the output error with about unit gain, differential on the summing nodes and
+common mode on cmc, and four operating points in a row bring the outputs to
+their values at the end of that phase in the transient. The servo is then
+frozen and one more operating point is taken. The servo hands each new value
+to its hold source as an ngspice vector, because a value substituted as
+text keeps six digits and resolves a summing node only to 1 uV. On the coef
+bench's fixture of A0 = 4000 the held outputs then missed their target of
+0.52 mV by all of it, and now miss it by 0.4 uV.
 
 The hold check compares that frozen point with the transient. The outputs
 count in differential and in common mode, and each hold source against its
@@ -401,13 +407,124 @@ of 0.35 ns reads about 0.003 % high, on the safe side. Splitting the
 copies over several ngspice runs, which then take different time steps,
 moved no reading at tt by more than 0.0006 %.
 
+4.5 coef
+--------
+
+The coef bench measures the coefficients as the modulator uses them, at the
+specified clock. One ngspice run starts from power-up with 16 cycles of
+u = 0 and then runs the 40 recorded cycles and three closing cycles. Twice
+as many power-up cycles, as the step bench runs, moved no coefficient by
+more than 3e-6 at tt and ss_cold. The
+recorded inputs are 40 evenly spaced levels from -Vref to +Vref in an order
+shuffled with the fixed seed 1103, so that every record reaches both ends of
+the range. The decisions come from a first-order loop around the ideal
+filter, computed before the run. Its comparator sees the previous output and
+takes the polarity that shrinks it, so the ideal output stays within Vref
+while x stays independent of it. Independent random decisions would walk the
+output out of its swing, since the filter is an integrator at Fs/2. The
+closing cycles bring the ideal output to zero and keep it there.
+
+The output at the end of each phase 2 is fitted by least squares to the
+following form, where n counts the recorded cycles and y[0] is the decision
+of the last power-up cycle.
+
+.. code-block:: text
+
+   v[n] = -p v[n-1] + gx x[n] - gy Vref y[n] + k y[n-1] + c
+
+The term k y[n-1] is a charge that the plate switch of phase 2 leaves on the
+summing node when it opens. It follows the decision, because the charge
+splits by the resistance of the reference switch still closed on the other
+plate of Cs, which differs at refp and refn. The charge stays on the summing
+node into the next transfer. Since the decisions follow the output, a fit
+without the term gives a biased p. The regressors, each scaled to unit
+length, must have a condition number of at most 100, and the fit needs three
+cycles for each coefficient, or the run fails.
+
+At the end of the last closing cycle the bench holds phase 2 as section 4.2
+describes and drives the references with a differential AC source of 1 V.
+A0 is the differential output over the differential summing node at 10 Hz.
+A phase of that ratio more than 45 degrees from zero, which is no negative
+feedback, fails the run. The bench prints the following figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Meaning
+   * - a0_db
+     - A0 at the held end of the record, judged by the row dc_gain
+   * - gain
+     - gx and gy, printed twice under one name, so that the row
+       gain_coefficient judges each with its sign
+   * - gain_x, gain_y
+     - the input gain and the decision gain
+   * - pole, carry_mv, offset_mv
+     - p, k and c of the fit
+   * - residual_mv
+     - rms residual of the fit
+   * - swing_v
+     - largest differential output of the record and the closing cycles
+   * - end_mv
+     - the output at the held end
+   * - hold_mv
+     - largest distance of the hold check
+
+4.6 pole
+--------
+
+The pole bench runs the coef bench's method with phases ten times longer
+and outputs of a few tens of millivolts, so that settling and the gain drop
+at large outputs do not enter p. After the same power-up it records 20
+cycles and three closing cycles, all with phases of 175 ns. The decisions
+are drawn at random with the fixed seed 2207, and each input is the
+decision's reference plus a step u drawn from -80 to +80 mV. The sign of u
+turns where the ideal output would otherwise leave 40 mV. The largest time
+step stays at 0.35 ns. At 3.5 ns the bench read p at tt 2.3e-4 high against
+0.35 ns and 0.175 ns, which agreed within 6e-6.
+
+pole.error is the fitted p minus the thesis pole (A0 - 0.99)/(A0 + 3.51)
+for the A0 that the same run measures at its held end. As diagnostics the
+bench reads the capacitors of the netlist. b, r, qh and qs are the ratios
+to Ci of Cs, Cr, the capacitance on the OTA input and that on the plates of
+Cs and Cr that join it in phase 2, each the mean of the two halves. A
+cap_mim_m3_1 unit counts as 2 fF/um2 over its sides grown by 0.15 um, the
+kit's typical parameters. Device capacitances, the input pair's gates and
+the switch junctions, are no capacitors of the netlist, so qh and qs miss
+them. The bench prints the following figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Meaning
+   * - error
+     - fitted p minus the thesis pole, judged by the row pole_match at tt
+   * - pole, thesis_pole
+     - the fitted p and the thesis pole
+   * - a0_db
+     - A0 at the held end
+   * - gain_x, gain_y, carry_uv
+     - gx, gy and k of the fit
+   * - b, r, qh, qs
+     - the netlist's ratios
+   * - ratio_pole
+     - the pole of the charge balance for those ratios and A0, which
+       "hpf1 design review", section 4, derives
+   * - qh_fit
+     - the qh for which that pole equals the fitted p
+   * - residual_uv, swing_mv, hold_mv
+     - rms residual, largest output and the hold check
+
 5 Results
 =========
 
 The figures of ``signoff run signoff/hpf1.toml`` on 2026-12-23 on the
-schematic netlist, with the sizing of ``design/hpf1.yaml`` after the repair
-of section 6, are given in the following table for tt, ss_hot and ff_hot,
-with the worst of all eleven corners last.
+schematic netlist, with the sizing of ``design/hpf1.yaml`` after the repairs
+of sections 6 and 7, are given in the following table for tt, ss_hot and
+ff_hot, with the worst of all eleven corners last.
 
 .. list-table::
    :header-rows: 1
@@ -419,61 +536,125 @@ with the worst of all eleven corners last.
      - ff_hot
      - Worst
    * - loop unity frequency, phase 1 (MHz)
-     - 222.2
-     - 200.9
-     - 181.1
-     - 181.1 at ff_hot
+     - 246.5
+     - 233.4
+     - 203.8
+     - 203.8 at ff_hot
    * - loop unity frequency, phase 2 (MHz)
-     - 261.9
-     - 255.7
-     - 203.9
-     - 203.9 at ff_hot
+     - 335.8
+     - 386.3
+     - 266.5
+     - 264.6 at sf_hot
    * - phase margin, phase 1 (deg)
-     - 102.9
-     - 106.0
-     - 102.2
-     - 99.2 at ff_cold
+     - 107.6
+     - 110.4
+     - 107.3
+     - 103.6 at ff_cold
    * - phase margin, phase 2 (deg)
-     - 112.2
-     - 116.5
-     - 111.7
-     - 107.2 at ff_cold
+     - 118.8
+     - 118.9
+     - 120.3
+     - 113.8 at ss_cold
    * - OTA GBW with the phase 2 load (MHz)
-     - 967
-     - 869
-     - 783
-     - 783 at ff_hot
+     - 1077
+     - 969
+     - 893
+     - 893 at ff_hot
    * - slew (V/us)
-     - 206.5
-     - 211.2
-     - 207.3
-     - 198.5 at fs_cold
+     - 207.9
+     - 209.9
+     - 206.3
+     - 201.3 at fs_cold
    * - settling, short run (%)
-     - 0.037
-     - 0.013
-     - 0.009
+     - 0.026
+     - 0.029
+     - 0.021
      - 0.068 at sf_cold
    * - settling, transfer phase alone (%)
-     - 0.010
-     - 0.010
-     - 0.004
-     - 0.017 at sf_cold
+     - 0.008
+     - 0.023
+     - 0.014
+     - 0.023 at ss_hot
    * - supply current (mA)
      - 9.13
      - 9.34
      - 9.33
-     - 9.39 at sf_hot
+     - 9.38 at sf_hot
    * - output common mode before the steps (mV from vcm)
+     - 2.1
      - 2.2
-     - 2.0
-     - 6.5
+     - 6.7
      - 8.6 at fs_cold
+   * - A0 at the held end of the coef record (dB)
+     - 63.25
+     - 61.70
+     - 59.45
+     - 59.45 at ff_hot
+   * - input gain gx
+     - 0.49820
+     - 0.49785
+     - 0.49743
+     - 0.49743 at ff_hot
+   * - decision gain gy
+     - 0.49861
+     - 0.49817
+     - 0.49774
+     - 0.49774 at ff_hot
+   * - pole p at the specified clock
+     - 0.996526
+     - 0.994935
+     - 0.993731
+     - 0.993731 at ff_hot
+   * - carry k (mV)
+     - -0.153
+     - -0.142
+     - -0.101
+     - -0.222 at ss_cold
 
-The rows loop_ugf (at least 143 MHz), phase_margin (at least 55 degrees),
-slew (at least 57 V/us) and settling (at most 0.1 %) are met on the
-schematic at every corner, settling with 32 % to spare at sf_cold. The worst
-transfer is the full-scale one at every cold corner and at tt. The supply
-current is about 23 times the stretch row of 400 uA.
+The rows dc_gain (at least 50 dB), loop_ugf (at least 143 MHz),
+phase_margin (at least 55 degrees), slew (at least 57 V/us) and settling
+(at most 0.1 %) are met on the schematic at every corner, settling with 32 %
+to spare at sf_cold. The worst transfer is the full-scale one at every
+corner but sf_hot. The supply current is about 23 times the stretch row of
+400 uA. The A0 of the coef bench and the loop bench's A0, read in its own
+run from the loop gain over the feedback network, agree within 0.001 dB at
+every corner.
+
+The row gain_coefficient (0.485 to 0.505) holds over its 30 mismatch
+samples at tt, and the row pole_match (-0.001 to 0.001) at tt, as the
+following table gives. Each gain spreads over the samples by 5.3e-5 in
+standard deviation, near the 6.4e-5 that the kit's MIM mismatch of 4.7e-3 um
+over the square root of a unit's area gives for 5 units of Cs against 10 of
+Ci.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Value
+   * - gx over the 30 samples
+     - 0.49809 to 0.49829
+   * - gy over the 30 samples
+     - 0.49850 to 0.49870
+   * - A0 over the 30 samples (dB)
+     - 63.03 to 63.46
+   * - pole bench at tt, fitted p
+     - 0.996125
+   * - thesis pole for the A0 of 63.25 dB
+     - 0.996911
+   * - pole.error
+     - -7.86e-4
+   * - pole bench gx, gy and k
+     - 0.49849, 0.49882 and -150 uV
+   * - qh_fit, with b = 0.5, r = 2 and qh = qs = 0 from the netlist
+     - 0.574
+
+The input gain lies 4e-4 under the decision gain at the specified clock and
+3.4e-4 under it with long phases, where settling does not enter. The charge
+balance gives b A0/(A0 + 1 + r + b + q) = 0.4987 at tt with q = 0.3,
+against gy = 0.4986. The pole row holds with 21 % to spare. Its error is
+about twice what the input pair alone would give, as section 7 explains.
 
 The margin exceeds 90 degrees, and the unity frequencies lie above the OTA's
 own loop row, because the resistance of the plate and cross switches in
@@ -725,14 +906,162 @@ one lvtn shape.
 The output common mode before the steps keeps its margin. It lies 8.60 mV
 from vcm at fs_cold with the chosen sizing, against 8.57 mV before.
 
-7 Checks
+7 Pole
+======
+
+7.1 Mechanism
+-------------
+
+With the plate switches of 80 um and clock edges of 0.2 ns, the pole bench
+read pole.error = -1.10e-3 at tt, outside the row, with qh_fit = 0.80. The
+input pair's gate capacitance of 2.49 pF, read from ngspice at the held
+phase 2 at tt, gives q = 0.31 against Ci, and that alone would leave
+-4.2e-4. The rest comes from the plate switches. A run at tt
+with the fixture OTA of A0 = 4000 and 1 pF of input capacitance in place of
+``hpf1_ota`` read qh_fit = 1.01 against its 0.125. The same run with the
+plate switches replaced by ideal conductances read 0.100, the ideal
+filter's figure, and the carry k fell from -223 uV to 0.2 uV. With the
+cross switches ideal instead it read 0.138, and with the reference switches
+ideal k vanished while qh_fit stayed at 0.90.
+
+When a plate switch opens, its channel charge splits between its two sides
+by their impedances during the edge. On the plate side these are Cs and Cr
+in series with the signal switches that are still closed, and their
+resistance moves with the signal. At the end of phase 1 the cross switch
+carries the opposite output, so the charge left on the top plates follows
+the output and shifts the pole. At the end of phase 2 the reference switch
+carries refp or refn, so the charge left on the summing node follows the
+decision, which is k. A smaller plate switch carries less charge, and a
+slower edge lets more of it flow out to vcmi and the summing node while the
+channel still conducts.
+
+7.2 Sizings tried
+-----------------
+
+The following table gives the pole.error at tt and the settling figure at
+sf_cold and ss_hot of each sizing tried, all runs of the benches on the
+schematic netlist on 2026-12-23, the pole bench with its largest step of
+0.35 ns. Each row changes the sizing before the repair, whose plate
+switches had 16 fingers of 5 um and whose edges were 0.2 ns. A dash marks a
+run not made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Change
+     - pole.error
+     - sf_cold (%)
+     - ss_hot (%)
+   * - none
+     - -1.102e-3
+     - 0.068
+     - 0.013
+   * - plate switches of 50 um
+     - -
+     - -
+     - 0.018
+   * - plate switches of 40 um
+     - -8.67e-4
+     - 0.063
+     - 0.043
+   * - plate switches of 30 um
+     - -8.26e-4
+     - 0.057
+     - 0.119
+   * - plate switches of 20 um
+     - -7.94e-4
+     - 0.039
+     - 0.443
+   * - plate switches of 15 um
+     - -7.84e-4
+     - 0.020
+     - -
+   * - plate switches of 10 um
+     - -7.73e-4
+     - 0.215
+     - -
+   * - LVT plate switches
+     - -1.097e-3
+     - -
+     - -
+   * - LVT plate switches of 30 um
+     - -8.21e-4
+     - -
+     - 0.099
+   * - LVT plate switches of 20 um
+     - -7.95e-4
+     - -
+     - 0.369
+   * - cross switches twice as wide
+     - -9.38e-4
+     - -
+     - -
+   * - delay of 1.0 ns
+     - -1.059e-3
+     - -
+     - -
+   * - edges of 0.5 ns
+     - -8.28e-4
+     - 0.072
+     - -
+   * - edges of 0.75 ns
+     - -7.42e-4
+     - -
+     - -
+   * - edges of 1.0 ns
+     - -7.31e-4
+     - 0.079
+     - -
+   * - edges of 0.5 ns, plate switches of 60 um
+     - -8.28e-4
+     - 0.070
+     - -
+   * - edges of 0.5 ns, plate switches of 40 um
+     - -7.64e-4
+     - 0.065
+     - 0.064
+   * - edges of 0.5 ns, plate switches of 30 um
+     - -7.67e-4
+     - -
+     - -
+   * - edges of 0.5 ns, plate switches of 20 um
+     - -7.55e-4
+     - -
+     - -
+   * - edges of 1.0 ns, plate switches of 60 um
+     - -7.18e-4
+     - -
+     - -
+   * - edges of 0.5 ns, plate switches of 50 um, chosen
+     - -7.88e-4
+     - 0.068
+     - 0.029
+
+These runs used 32 power-up cycles in the pole bench. With the bench's 16,
+the sign-off run of section 5 reads -7.86e-4 for the chosen sizing.
+
+Narrow plate switches settle better in the cold, where the summing node
+carries less of their capacitance, and fail at ss_hot, where their
+resistance in series with Cs and Cr sets the transfer. The chosen sizing
+leaves 0.029 % at ss_hot, against 0.064 % with 40 um and 0.119 % with 30 um
+at the older edges, so that it stays clear of that steep rise. Slower edges
+cost settling at sf_cold.
+The chosen sizing also raises the loop's lowest unity frequency from 181.1
+to 203.8 MHz at ff_hot.
+
+8 Checks
 ========
 
 The tests of the benches are listed in the following table. The fixtures are
 ``tests/cases/ideal_filter.spice``, the filter with ideal capacitors and
-clocked conductances in place of the switches, and
+clocked conductances in place of the switches, whose input and references
+reach the switches scaled about vcm by kx and ky, and
 ``tests/cases/filter_ota.spice``, a single-pole OTA of 40 mS, 100 kOhm and
-0.5 pF with an output current limited to imax and an ideal common mode.
+0.5 pF with 1 pF on each input, an output current limited to imax and an
+ideal common mode. Its A0 is 4000 and its q against the fixture's Ci is
+0.125. The fixture cases run with edges of 0.2 ns, the clock they were
+written for, whatever the design file holds.
 
 .. list-table::
    :header-rows: 1
@@ -783,15 +1112,60 @@ clocked conductances in place of the switches, and
        levels and steps that the transfers cover, and the netlist edits on a
        hierarchical and a flat netlist
 
-``tests/test_benches.py`` holds the simulated cases and ``tests/test_sim.py``
-the rest.
+The tests of the coef and pole benches are listed in the following table.
 
-8 Run times
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Test
+     - What it checks
+   * - ideal filter's coefficients
+     - the coef bench on the fixture fits gx, gy and p within 1e-4 of the
+       charge balance, k within 1 uV of zero, A0 within 0.01 dB of gm rout,
+       and a held point within 0.01 mV of outputs 0.52 mV apart
+   * - crossed input
+     - inp and inn swapped inside the fixture block give gx near -0.4995,
+       outside the gain row, while gy stays inside
+   * - gains just past the row
+     - kx and ky put one gain 0.0005 under the row and the other 0.0005
+       over it, in both orders
+   * - held source off by 1 mV
+     - as for the loop bench, on the coef bench
+   * - pole against the charge balance
+     - at A0 = 4000 and r = 2 pole.error lies within 1e-4 of the charge
+       balance's pole minus the thesis pole, and at A0 = 1000 the fitted p
+       within 1e-4 of the charge balance at r = 1.98, 2.00, 2.02 and with Ci
+       doubled
+   * - wrong ratio
+     - r = 2.02 and r = 1.875 fail the pole row, while ratio_pole follows
+       the fitted p within 2e-4
+   * - pole just past the row
+     - r set for pole.error of +1.1e-3 and -1.1e-3, both outside the row
+   * - sequences and fit
+     - the ideal output within Vref over the record, random decisions
+       leaving it, inputs over the whole range, the pole bench's outputs
+       within 40 mV, a known filter recovered within 1e-6, and non-finite,
+       short, collinear or garbled data and condition numbers of 99 and 101
+   * - capacitors and A0
+     - ratios of the fixture, a capacitor on each summing node and on each
+       top plate counted in qh and in qs, a missing Ci, MIM units without
+       size, garbled numbers, and AC files of the wrong phase, frequency or
+       vectors
+   * - command scripts
+     - the coef script prints gain twice, and both scripts fail on a
+       netlist without the filter and without a netlist
+
+``tests/test_benches.py`` holds the simulated cases of the loop and step
+benches, ``tests/test_sim.py`` the rest of theirs, and
+``tests/test_coef.py`` every case of the coef and pole benches.
+
+9 Run times
 ===========
 
-On one core of its own, taken by taskset while the tests ran on another
-core, a run on the schematic netlist took the times in the following table
-on 2026-12-23.
+Each run on the schematic netlist took the time of the following table on
+2026-12-23, with four runs at a time on cores of their own, taken by
+taskset, and nothing else running.
 
 .. list-table::
    :header-rows: 1
@@ -802,28 +1176,42 @@ on 2026-12-23.
      - ss_cold
      - ff_hot
    * - loop
-     - 11.2 s
-     - 12.1 s
-     - 10.9 s
+     - 13.9 s
+     - 13.8 s
+     - 15.0 s
    * - step
-     - 57.9 s
-     - 53.8 s
-     - 54.7 s
+     - 61.4 s
+     - 58.5 s
+     - 64.4 s
+   * - coef
+     - 20.6 s
+     - 19.4 s
+     - 18.7 s
+   * - pole
+     - 19.5 s
+     - 18.1 s
+     - 22.2 s
 
-The step bench of 2026-12-22, which measured two transfers against one
-reference, took 26.3 s at tt in the same way right after. Of the 57.9 s at
-tt, the first run took 13.5 s, the two transfer runs 14.3 and 15.4 s, and
-the references 14.5 s. About 3 to 4 s of each ngspice run is the loading of
-the kit's models, which the step bench pays four times. The same runs took
-up to 1.7 times as long at other times of the day on this machine, so these
-figures compare benches and are no budget.
+Earlier on the same day, with one run on its own core while the tests ran on
+another, the loop bench took 11.2 s and the step bench 57.9 s at tt, on the
+sizing before the pole repair, whose clock edges were faster. About 3 to 4 s
+of each ngspice run is the loading of the kit's models, which the step bench
+pays four times. The same runs took up to 1.7 times as long at other times
+of the day on this machine, so these figures compare benches and are no
+budget. A sign-off run makes 11 runs each of the loop and step benches, 41
+of the coef bench with its 30 samples, and one of the pole bench, which
+average about 26 s a run at these times, over the 20 s of "Apuzel
+architecture", section 6.
 
-9 Open points
-=============
+10 Open points
+==============
 
 No figure of the filter is taken on an extracted netlist yet, since the
-filter has no layout. The output common mode ends phase 1 up to 16.5 mV
-from vcm at the hot corners, because the CMFB refreshes in that phase, and
-the step bench prints it without judging it. With the loop bench, the step
-bench averages over 20 s a run, which the budget of "Apuzel architecture",
-section 6, allows only while the benches still to come run shorter.
+filter has no layout. The pole row holds at tt with 21 % to spare on the
+schematic, and the summing node's wiring will take some of it. The output
+common mode ends phase 1 up to 16.4 mV from vcm at the hot corners, because
+the CMFB refreshes in that phase, and the step bench prints it without
+judging it. The benches average over the 20 s a run of the time budget, so
+the time of ``.ci/run`` on two cores is the figure to watch as benches are
+added. The carry k of up to 0.22 mV is a decision term of the filter that
+the behavioural model of the modulator, not built yet, will have to carry.
