@@ -481,8 +481,9 @@ cycles and three closing cycles, all with phases of 175 ns. The decisions
 are drawn at random with the fixed seed 2207, and each input is the
 decision's reference plus a step u drawn from -80 to +80 mV. The sign of u
 turns where the ideal output would otherwise leave 40 mV. The largest time
-step stays at 0.35 ns. At 3.5 ns the bench read p at tt 2.3e-4 high against
-0.35 ns and 0.175 ns, which agreed within 6e-6.
+step stays at 0.35 ns. On the sizing before the pole repair of section 7,
+the bench read p at tt 2.3e-4 higher with a largest step of 3.5 ns than
+with 0.35 and 0.175 ns, which agreed within 6e-6.
 
 pole.error is the fitted p minus the thesis pole (A0 - 0.99)/(A0 + 3.51)
 for the A0 that the same run measures at its held end. As diagnostics the
