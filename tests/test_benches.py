@@ -61,6 +61,14 @@ def edited_runs(monkeypatch, old: str, new: str):
     monkeypatch.setattr(bench, "run", run)
 
 
+def bump_held_source(monkeypatch, point: str):
+    """1 mV onto the phase 2 summing-node source once the servo is frozen, before point is written."""
+    freeze = f"alter vservo dc = 0\nop\nwrite {point}"
+    edited_runs(monkeypatch, freeze,
+                f"alter vservo dc = 0\nlet bumped = v(sump) + 1e-3\nalter vzero_sump dc = bumped\n"
+                f"op\nwrite {point}")
+
+
 def hand_loop(beta: float, load: float) -> tuple:
     """Unity frequency in MHz and margin of gm beta over the output's admittance."""
     omega = math.sqrt((GM * beta) ** 2 - (1 / ROUT) ** 2) / load
@@ -101,11 +109,7 @@ def test_lower_phase_is_reported(single_pole):
 
 
 def test_millivolt_on_a_held_source_fails_the_hold_check(tmp_path, monkeypatch):
-    # the error goes onto the summing-node source of phase 2 once the servo is frozen
-    freeze = "alter vservo dc = 0\nop\nwrite op2.raw"
-    edited_runs(monkeypatch, freeze,
-                "alter vservo dc = 0\nlet bumped = v(sump) + 1e-3\nalter vzero_sump dc = $&bumped\n"
-                "op\nwrite op2.raw")
+    bump_held_source(monkeypatch, "op2.raw")
     with pytest.raises(bench.BenchError, match="held point of phase 2 moved the outputs"):
         loop.measure(conditions(tmp_path, fixture(tmp_path)), OPERATING)
 

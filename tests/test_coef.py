@@ -13,7 +13,7 @@ import pytest
 
 from apuzel import spec
 from apuzel.sim import bench, coef, netlist
-from test_benches import (CASES, CI, CIN, CR, CS, OPERATING, ROOT, conditions, edited_runs, fixture,
+from test_benches import (CASES, CI, CIN, CR, CS, OPERATING, ROOT, bump_held_source, conditions, fixture,
                           signoff_environment)
 from test_gmid import _raw as raw_file
 
@@ -342,10 +342,7 @@ def test_each_gain_just_past_its_limit_fails_the_gain_row(tmp_path, low):
 
 
 def test_millivolt_on_a_held_source_fails_the_coef_hold_check(tmp_path, monkeypatch):
-    freeze = "alter vservo dc = 0\nop\nwrite coef_op.raw"
-    edited_runs(monkeypatch, freeze,
-                "alter vservo dc = 0\nlet bumped = v(sump) + 1e-3\nalter vzero_sump dc = bumped\n"
-                "op\nwrite coef_op.raw")
+    bump_held_source(monkeypatch, "coef_op.raw")
     with pytest.raises(bench.BenchError, match="held point of the end of the record moved"):
         coef.measure(conditions(tmp_path, fixture(tmp_path)), OPERATING)
 

@@ -499,6 +499,17 @@ def hold_control(levels: dict, held: dict, tag) -> list[str]:
     return lines
 
 
+def transient_lines(plan: Schedule, held: dict, raw: str) -> list[str]:
+    """Control lines of the clocked transient from power-up, writing the outputs and held nets."""
+    step = plan.half / STEPS
+    vectors = " ".join(f"v({name})" for name in held.values())
+    return [
+        "set filetype = binary",
+        f"tran {step:.6e} {plan.stop:.6e} 0 {step:.6e} uic",
+        f"write {raw} v(outp) v(outn) {vectors}",
+    ]
+
+
 def transient_values(held: dict, tag, instant: float) -> list[str]:
     """Control lines that keep the outputs and held nets at an instant of the transient."""
     lines = []

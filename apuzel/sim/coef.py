@@ -324,11 +324,8 @@ def record(conditions: bench.Conditions, operating: bench.Operating, cycles: lis
     instant = plan.sample(final, 2)
     held_vectors = " ".join(f"v({name})" for name in held.values())
     hold_vectors = " ".join(f"v(hold_{key})" for key in held)
-    step_size = conditions.half / bench.STEPS
     control = [
-        "set filetype = binary",
-        f"tran {step_size:.6e} {plan.stop:.6e} 0 {step_size:.6e} uic",
-        f"write {name}.raw v(outp) v(outn) {held_vectors}",
+        *bench.transient_lines(plan, held, f"{name}.raw"),
         *bench.transient_values(held, 2, instant),
         "",
         "* held phase 2 at the end",

@@ -83,12 +83,7 @@ def control(plan: bench.Schedule, held: dict, vdd: float) -> list[str]:
     instants = {2: plan.sample(last - 1, 2), 1: plan.sample(last, 1)}
     held_vectors = " ".join(f"v({net})" for net in held.values())
     hold_vectors = " ".join(f"v(hold_{key})" for key in held)
-    step = plan.half / bench.STEPS
-    lines = [
-        "set filetype = binary",
-        f"tran {step:.6e} {plan.stop:.6e} 0 {step:.6e} uic",
-        f"write tran.raw v(outp) v(outn) {held_vectors}",
-    ]
+    lines = bench.transient_lines(plan, held, "tran.raw")
     for which, instant in instants.items():
         lines += bench.transient_values(held, which, instant)
 
