@@ -282,6 +282,8 @@ class Deck:
     conditions: Conditions
     copies:     dict                  # copy name to its schedule, "" for a single copy
     probes:     bool = False
+    inputs:     bool = False          # sources in series with the OTA inputs
+    extra:      list = field(default_factory=list)    # more lines of the circuit
     held:       dict = field(default_factory=dict)
     initial:    dict = field(default_factory=dict)    # copy name to its node voltages
 
@@ -350,6 +352,14 @@ class Deck:
             ]
         return lines
 
+    def input_sources(self) -> list[str]:
+        lines = ["", "* sources in series with the OTA inputs, and currents into the outputs"]
+        for summing in ("sump", "sumn"):
+            lines.append(f"vin_{summing} {netlist.PREFIX}in_{summing} {summing} dc 0 ac 0")
+        for output in ("outp", "outn"):
+            lines.append(f"iout_{output} 0 {output} dc 0 ac 0")
+        return lines
+
     def initial_conditions(self, copy: str) -> list[str]:
         # Nodes that a voltage source drives take no .ic, which would fight it.
         driven = {"vsup", *filter_cell.PORTS} - {"outp", "outn", "ibias"}
@@ -383,6 +393,9 @@ class Deck:
             lines += self.holds()
         if self.probes:
             lines += self.probe_sources()
+        if self.inputs:
+            lines += self.input_sources()
+        lines += self.extra
         lines += ["", ".control", *control, ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -392,7 +405,7 @@ class Deck:
 
     def prepare_netlist(self, hold: bool) -> dict:
         """The netlist with probe breaks, and with its held nets made global where held."""
-        held = netlist.prepare(self.conditions.netlist, self.netlist_copy, self.probes, hold)
+        held = netlist.prepare(self.conditions.netlist, self.netlist_copy, self.probes, hold, self.inputs)
         self.held = held if hold else {}
         return held
 

@@ -232,6 +232,7 @@ class Ratios:
     r:  float
     qh: float
     qs: float
+    cs: float     # Cs of a half, F
 
 
 def ratios(path: Path) -> Ratios:
@@ -265,8 +266,9 @@ def ratios(path: Path) -> Ratios:
             return sum(value for nets, value in capacitors if node in nets and not nets <= ends)
 
         halves.append(Ratios(named["cs"] / named["ci"], named["cr"] / named["ci"],
-                             parasitic(summing) / named["ci"], parasitic(top_plates) / named["ci"]))
-    return Ratios(*(float(np.mean([getattr(h, key) for h in halves])) for key in ("b", "r", "qh", "qs")))
+                             parasitic(summing) / named["ci"], parasitic(top_plates) / named["ci"],
+                             named["cs"]))
+    return Ratios(*(float(np.mean([getattr(h, key) for h in halves])) for key in ("b", "r", "qh", "qs", "cs")))
 
 
 # ---------------------------------------------------------------- run

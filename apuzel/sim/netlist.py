@@ -215,15 +215,45 @@ def insert_probes(subckts: dict) -> dict:
     return pieces
 
 
-def global_nets(subckts: dict, probes: bool) -> list[str]:
+# ---------------------------------------------------------------- OTA inputs
+def _takes_input(element: Element, summing: str) -> bool:
+    if element.kind == "x" and element.model == OTA:
+        return summing in element.terminals[:2]
+    # a flat netlist: the input pair, gates on the summing node
+    return element.kind in ("x", "m") and len(element.terminals) == 4 and element.terminals[1] == summing
+
+
+def insert_inputs(subckts: dict) -> dict:
+    """Move each OTA input off its summing node onto probe_in_SUM.
+
+    A source between SUM and probe_in_SUM then stands in series with the
+    OTA's input, where its input noise acts.
+    """
+    if FILTER not in subckts:
+        raise NetlistError(f"netlist holds no .subckt {FILTER}")
+    top = subckts[FILTER]
+    pieces = {}
+    for _, summing in HALVES:
+        inputs = [e for e in top.elements if _takes_input(e, summing)]
+        if not inputs:
+            raise NetlistError(f".subckt {FILTER} has no OTA input on {summing}")
+        for element in inputs:
+            element.rename(summing, PREFIX + "in_" + summing)
+        pieces[summing] = PREFIX + "in_" + summing
+    return pieces
+
+
+def global_nets(subckts: dict, probes: bool, inputs: bool = False) -> list[str]:
     names = list(held_nets(subckts).values())
     if probes:
         for output, _ in HALVES:
             names += [PREFIX + "ci_" + output, PREFIX + "ota_" + output]
+    if inputs:
+        names += [PREFIX + "in_" + summing for _, summing in HALVES]
     return names
 
 
-def prepare(source: Path, target: Path, probes: bool, hold: bool) -> dict:
+def prepare(source: Path, target: Path, probes: bool, hold: bool, inputs: bool = False) -> dict:
     """Copy of the netlist with the probe breaks, and the held and probe net names.
 
     The held and probe nets become global only where they are used, since two
@@ -233,7 +263,9 @@ def prepare(source: Path, target: Path, probes: bool, hold: bool) -> dict:
     held = held_nets(subckts)
     if probes:
         insert_probes(subckts)
-    names = global_nets(subckts, probes) if hold or probes else []
+    if inputs:
+        insert_inputs(subckts)
+    names = global_nets(subckts, probes, inputs) if hold or probes or inputs else []
     lines = [f"* {Path(source).name} with the benches' edits"]
     if names:
         lines.append(f".global {' '.join(names)}")
