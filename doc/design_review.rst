@@ -26,11 +26,12 @@ of ``hpf1_ota`` do, at every corner on the extracted OTA, as "hpf1_ota OTA"
 describes. Step 2 builds the device and switch tables of every corner, which
 "Device and switch tables" describes. Step 3 has so far built the schematic
 of ``hpf1`` and its loop, step, coef and pole benches, which "hpf1 filter"
-describes. The simulated tests of the loop and step benches are in
-``tests/test_benches.py``, the tests of their checks and netlist edits in
-``tests/test_sim.py``, and every test of the coef and pole benches in
-``tests/test_coef.py``. A row whose test is not built yet says so and names
-the step that builds it.
+describes. Step 4 builds the noise bench, which "hpf1 noise" describes with
+its tests in ``tests/test_noise.py``. The simulated tests of the loop and
+step benches are in ``tests/test_benches.py``, the tests of their checks and
+netlist edits in ``tests/test_sim.py``, and every test of the coef and pole
+benches in ``tests/test_coef.py``. A row whose test is not built yet says so
+and names the step that builds it.
 
 2 Findings of the first review
 ==============================
@@ -111,9 +112,18 @@ plan" (sections R1 to R9) with its failing case, severity, fix and cover.
      - The held quantities are the voltages across Cs, Cr and Ci, and each
        source's contributions to both phases combine through their transfer
        functions.
-     - Not built yet. Step 4 (noise bench and its method) adds an ideal OTA
-       with white and 1/f input noise against a transient-noise run and the
-       white value 25 s2 + 8 s1, and resistor switches against 20 kT/Cs.
+     - The noise bench holds the voltages across Cs and Cr at the end of phase
+       1 and across Ci, less the summing node's own charge, at the end of phase
+       2, and combines each source's three terms with their phases ("hpf1
+       noise", section 2). ``test_white_ota_noise_against_25_s2_plus_8_s1``
+       holds a white OTA noise within 3 % of the single-pole hand value,
+       ``test_white_and_flicker_against_a_transient_noise_run`` holds white and
+       1/f noise within 30 % in power of the variance of a clocked transient
+       that plays the same noise,
+       ``test_low_frequency_noise_keeps_its_correlation`` gives correlated
+       noise the weight of 25 where powers would give 33, and
+       ``test_resistor_switches_give_20_kt_over_cs`` holds resistor switches
+       within 5 % of 20 kT/Cs.
    * - R5
      - One transmission gate leaks 42 pA at 125 C, and a node held through
        1 TOhm settled at 1.56 V or 0.097 V, which leaves the OTA off.
@@ -199,7 +209,7 @@ reported.
 Each was worked from the circuit values that it states, and case 3 from the
 charge balance of section 4. The following table gives each case with the
 rule that the project adopts and the bench that covers it. Every bench named
-here is built in step 3 and exists, except the noise bench of step 4.
+here is built in step 3 and exists, and the noise bench in step 4.
 
 .. list-table::
    :header-rows: 1
@@ -309,8 +319,9 @@ here is built in step 3 and exists, except the noise bench of step 4.
        fail, and the 1 TOhm case of R5 must fail too. The coef and pole
        benches use the same hold, and
        ``test_millivolt_on_a_held_source_fails_the_coef_hold_check`` repeats
-       the 1 mV case on the coef bench. The noise bench of step 4 will use it
-       as well.
+       the 1 mV case on the coef bench, and
+       ``test_millivolt_on_a_held_source_fails_the_noise_bench`` on the noise
+       bench.
 
    * - 5
      - The first drawn OTA mirrors 0.6 mA into each sink where half of the
@@ -491,8 +502,10 @@ cover.
      - medium
      - Noise fixtures use trrandom or a fixed-seed sequence played as a PWL
        source.
-     - Not built yet. The noise fixtures of step 4 must give equal figures
-       on two runs.
+     - ``test_played_noise_repeats_from_run_to_run`` plays one fixed-seed
+       sequence as a PWL source in two transients, whose outputs must be
+       equal, and ``test_played_noise_follows_its_seed`` shows that the
+       sequence follows its seed.
    * - 12
      - A reference run that lengthened both measured transfers carried the
        first transfer's error through Cr into the second reading, and read
@@ -563,5 +576,7 @@ cover.
      - The area study stopped short of the Cs that noise needs.
      - medium
      - The noise-area front extends to 4.4 pF for both capacitor stacks.
-     - Not built yet. It comes with the sizer and the noise bench.
+     - The noise bench's study of Cs from 3.25 to 11.4 pF with cap_mim_m3_1
+       ("hpf1 noise", section 6). The front of both stacks comes with the
+       sizer.
 

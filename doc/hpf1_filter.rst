@@ -174,7 +174,8 @@ The edges were 0.2 ns until the pole repair of section 7.
 
 The benches are command benches of ``signoff/hpf1.toml``, the scripts
 ``benches/loop.py``, ``benches/step.py``, ``benches/coef.py`` and
-``benches/pole.py`` over the package ``apuzel.sim``.
+``benches/pole.py`` over the package ``apuzel.sim``, and
+``benches/noise.py``, which "hpf1 noise" describes.
 Each reads the corner from signoff's environment, includes signoff's header
 and the netlist under test, and writes its decks, raw files and logs in its
 run folder. Every ngspice run takes one thread and the options reltol = 1e-4
@@ -193,7 +194,8 @@ file, and fs, Vref and cload from the corner.
 4.2 Held phases
 ---------------
 
-The loop, coef and pole benches hold a phase after their clocked transient.
+The loop, coef, pole and noise benches hold a phase after their clocked
+transient.
 The nets that float in a static phase, the summing nodes sump and sumn and
 the CMFB node cmc, are held through 1e9 H inductors, which are stiff at DC
 and open in the transient and at 10 Hz and above. Each hold source follows
@@ -612,14 +614,15 @@ ff_hot, with the worst of all eleven corners last.
      - -0.101
      - -0.222 at ss_cold
 
-The rows dc_gain (at least 50 dB), loop_ugf (at least 143 MHz),
-phase_margin (at least 55 degrees), slew (at least 57 V/us) and settling
-(at most 0.1 %) are met on the schematic at every corner, settling with 32 %
-to spare at sf_cold. The worst transfer is the full-scale one at every
-corner but sf_hot. The supply current is about 23 times the stretch row of
-400 uA. The A0 of the coef bench and the loop bench's A0, read in its own
-run from the loop gain over the feedback network, agree within 0.001 dB at
-every corner.
+The rows dc_gain (at least 50 dB), loop_ugf (at least 143 MHz), phase_margin
+(at least 55 degrees), slew (at least 57 V/us) and settling (at most 0.1 %)
+are met on the schematic at every corner, settling with 32 % to spare at
+sf_cold. The worst transfer is the full-scale one at every corner but sf_hot.
+The row noise (at most 250 uV) is missed at tt and the hot corners, as "hpf1
+noise", section 5, gives. The supply current is about 23 times the stretch
+row of 400 uA. The A0 of the coef bench and the loop bench's A0, read in its
+own run from the loop gain over the feedback network, agree within 0.001 dB
+at every corner.
 
 The row gain_coefficient (0.485 to 0.505) holds over its 30 mismatch
 samples at tt, and the row pole_match (-0.001 to 0.001) at tt, as the
@@ -1208,11 +1211,13 @@ architecture", section 6.
 ==============
 
 No figure of the filter is taken on an extracted netlist yet, since the
-filter has no layout. The pole row holds at tt with 21 % to spare on the
-schematic, and the summing node's wiring will take some of it. The output
-common mode ends phase 1 up to 16.4 mV from vcm at the hot corners, because
-the CMFB refreshes in that phase, and the step bench prints it without
-judging it. The benches average over the 20 s a run of the time budget, so
-the time of ``.ci/run`` on two cores is the figure to watch as benches are
-added. The carry k of up to 0.22 mV is a decision term of the filter that
-the behavioural model of the modulator, not built yet, will have to carry.
+filter has no layout. The noise row is out of reach for the present OTA,
+switches and cload ("hpf1 noise", section 8). The pole row holds at tt with
+21 % to spare on the schematic, and the summing node's wiring will take some
+of it. The output common mode ends phase 1 up to 16.4 mV from vcm at the hot
+corners, because the CMFB refreshes in that phase, and the step bench prints
+it without judging it. The benches average over the 20 s a run of the time
+budget, so the time of ``.ci/run`` on two cores is the figure to watch as
+benches are added. The carry k of up to 0.22 mV is a decision term of the
+filter that the behavioural model of the modulator, not built yet, will have
+to carry.

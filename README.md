@@ -44,7 +44,9 @@ Each step is a make target that reads the output of the step before it.
 
 `make` runs the schematics, the layout and the sign-off. `make tables` is run on its own, since nothing that `make` builds reads the tables yet. Its build time on eight and on two cores is given in "Device and switch tables", section 6. The sizer is not built yet, so design/hpf1.yaml holds a hand-chosen sizing of the OTA and of the filter's capacitors and switches, described in "hpf1_ota OTA" and "hpf1 filter".
 
-The sign-off runs the bench benches/ota_op.sp on the extracted OTA at every corner, and the project's own rows of hpf1_ota in signoff/hpf1.toml judge it. It also runs the command benches benches/loop.py, benches/step.py and benches/coef.py on the filter hpf1 at every corner, the coef bench again on 30 mismatch samples at tt, and benches/pole.py at tt. The filter has no layout yet, so signoff holds its rows on the schematic netlist, and the rows stay in signoff/pending until the layout exists. The deck benches/ota_devices.sp reads device parameters, which only the schematic netlist names, and prints the branch currents and saturation margins. tests/test_ota.py runs both decks on the schematic netlist at tt and compares them with the hand calculation.
+The sign-off runs the bench benches/ota_op.sp on the extracted OTA at every corner, and the project's own rows of hpf1_ota in signoff/hpf1.toml judge it. It also runs the command benches benches/loop.py, benches/step.py, benches/coef.py and benches/noise.py on the filter hpf1 at every corner, the coef bench again on 30 mismatch samples at tt, and benches/pole.py at tt. The filter has no layout yet, so signoff holds its rows on the schematic netlist, and the rows stay in signoff/pending until the layout exists. The noise row is missed on the schematic at tt and the hot corners, as "hpf1 noise", section 5, explains. The deck benches/ota_devices.sp reads device parameters, which only the schematic netlist names, and prints the branch currents and saturation margins. tests/test_ota.py runs both decks on the schematic netlist at tt and compares them with the hand calculation.
+
+`python -m apuzel.sim.noise_study` writes the filter's schematic for several values of Cs and prints their noise at tt and tt_hot as the list-table of "hpf1 noise", section 6.
 
 `make tables-summary` prints the worst switch resistance over the signal swing at every corner from the built tables, and `apuzel tables-summary --rst` writes the same figures as the list-table of "Device and switch tables", section 4. `make tables-speed` times one library load against one ngspice run for each bias point.
 
@@ -56,3 +58,4 @@ The sign-off runs the bench benches/ota_op.sp on the extracted OTA at every corn
 | doc/gmid_tables.rst | the device and switch tables, their checks and their build time |
 | doc/hpf1_ota.rst | the OTA's sizing, hand calculation, corner results and benches |
 | doc/hpf1_filter.rst | the filter's circuit, the loop, step, coef and pole benches, their checks and corner results, and the settling and pole repairs |
+| doc/hpf1_noise.rst | the noise bench's method and checks, its corner results and the study of noise against Cs |
