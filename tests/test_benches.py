@@ -33,9 +33,10 @@ HAND_SLEW = 0.10
 
 
 # ---------------------------------------------------------------- helpers
-def fixture(folder: Path, **parameters) -> Path:
-    """The ideal filter with the fixture OTA, and parameters set for the test."""
-    text = (CASES / "ideal_filter.spice").read_text() + (CASES / "filter_ota.spice").read_text()
+def fixture(folder: Path, filter_file: str = "ideal_filter.spice", ota_file: str = "filter_ota.spice",
+            **parameters) -> Path:
+    """A fixture filter with a fixture OTA, the ideal filter and the clipped OTA by default."""
+    text = (CASES / filter_file).read_text() + (CASES / ota_file).read_text()
     for name, value in parameters.items():
         lines = [line for line in text.splitlines() if line.startswith(f".param fixture_{name} ")]
         assert len(lines) == 1, name

@@ -14,6 +14,8 @@ import pytest
 
 from apuzel.sim import bench, netlist, noise, noise_study
 from test_benches import CASES, OPERATING, ROOT, bump_held_source, conditions, signoff_environment
+from test_benches import fixture as filter_fixture
+from test_gmid import _raw
 
 BOLTZMANN = 1.380649e-23
 KELVIN    = 300.15          # tt
@@ -40,15 +42,7 @@ TRANSIENT_TOLERANCE = 0.30  # in power, against a factor of 2
 # ---------------------------------------------------------------- helpers
 def fixture(folder: Path, filter_file: str, **parameters) -> Path:
     """A fixture filter with the noise OTA, and parameters set for the test."""
-    text = (CASES / filter_file).read_text() + (CASES / "noise_ota.spice").read_text()
-    for name, value in parameters.items():
-        lines = [line for line in text.splitlines() if line.startswith(f".param fixture_{name} ")]
-        assert len(lines) == 1, name
-        text = text.replace(lines[0], f".param fixture_{name} = {value}")
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "fixture.spice"
-    path.write_text(text)
-    return path
+    return filter_fixture(folder, filter_file, "noise_ota.spice", **parameters)
 
 
 def generator_white(gain: float) -> float:
@@ -74,24 +68,16 @@ def hand_variances(white: float, cin: float) -> tuple:
     return s1, s2
 
 
-def raw_file(path: Path, names: tuple, columns: list, complex_values: bool = False) -> Path:
-    """An ngspice binary raw file of the given columns."""
-    points = len(columns[0])
-    flags = "complex" if complex_values else "real"
-    header = (f"Title: test\nPlotname: test\nFlags: {flags}\nNo. Variables: {len(names)}\n"
-              f"No. Points: {points}\nVariables:\n")
-    header += "".join(f"\t{i}\t{name}\tvoltage\n" for i, name in enumerate(names))
+def raw_file(folder: Path, names: tuple, columns: list, complex_values: bool = False) -> Path:
+    """An ngspice binary raw file of the given columns, folder/test.raw."""
     table = np.array(columns, dtype=complex if complex_values else float).T
     if complex_values:
-        data = np.column_stack([table.real, table.imag]).reshape(points, 2, -1).transpose(0, 2, 1)
-        body = np.ascontiguousarray(data).astype("<f8").tobytes()
-    else:
-        body = table.astype("<f8").tobytes()
-    path.write_bytes(header.encode() + b"Binary:\n" + body)
-    return path
+        values = np.stack([table.real, table.imag], axis=-1).ravel()
+        return _raw(folder, table.shape[0], list(values), flags="complex", names=names)
+    return _raw(folder, table.shape[0], list(table.ravel()), names=names)
 
 
-def noise_file(path: Path, sources: dict, total=None, frequency=None) -> Path:
+def noise_file(folder: Path, sources: dict, total=None, frequency=None) -> Path:
     """A .noise spectrum of the given sources in V/rtHz, with their total unless given."""
     frequency = np.geomspace(1e3, 1e11, 9) if frequency is None else frequency
     columns = {name: np.full(frequency.size, value) if np.isscalar(value) else value
@@ -99,7 +85,7 @@ def noise_file(path: Path, sources: dict, total=None, frequency=None) -> Path:
     if total is None:
         total = np.sqrt(sum(values ** 2 for values in columns.values()))
     names = ("frequency", "onoise_spectrum", *columns)
-    return raw_file(path, names, [frequency, np.broadcast_to(total, frequency.shape), *columns.values()])
+    return raw_file(folder, names, [frequency, np.broadcast_to(total, frequency.shape), *columns.values()])
 
 
 # ---------------------------------------------------------------- switch noise
@@ -305,7 +291,7 @@ def test_negative_density_fails():
 
 # ---------------------------------------------------------------- spectra
 def test_device_totals_are_dropped_and_mechanisms_kept(tmp_path):
-    path = noise_file(tmp_path / "n.raw", {
+    path = noise_file(tmp_path, {
         "onoise.m.x1.m1":        math.sqrt(5) * 1e-9,
         "onoise.m.x1.m1.id":     2e-9,
         "onoise.m.x1.m1.1overf": 1e-9,
@@ -320,7 +306,7 @@ def test_device_totals_are_dropped_and_mechanisms_kept(tmp_path):
 @pytest.mark.parametrize("share, fails", [(1 + 0.9 * noise.SUM_LIMIT, False), (1 + 1.1 * noise.SUM_LIMIT, True),
                                           (1 - 1.1 * noise.SUM_LIMIT, True)])
 def test_sources_against_the_total_just_past_the_limit(tmp_path, share, fails):
-    path = noise_file(tmp_path / "n.raw", {"onoise_r1_thermal": 1e-9}, total=1e-9 / math.sqrt(share))
+    path = noise_file(tmp_path, {"onoise_r1_thermal": 1e-9}, total=1e-9 / math.sqrt(share))
     if fails:
         with pytest.raises(bench.BenchError, match="add up"):
             noise.source_spectra(path)
@@ -330,13 +316,13 @@ def test_sources_against_the_total_just_past_the_limit(tmp_path, share, fails):
 
 def test_spectrum_without_its_total_fails(tmp_path):
     frequency = np.geomspace(1e3, 1e11, 9)
-    path = raw_file(tmp_path / "n.raw", ("frequency", "onoise_r1_thermal"), [frequency, np.ones(9)])
+    path = raw_file(tmp_path, ("frequency", "onoise_r1_thermal"), [frequency, np.ones(9)])
     with pytest.raises(bench.BenchError, match="no .noise spectrum"):
         noise.source_spectra(path)
 
 
 def test_spectrum_without_sources_fails(tmp_path):
-    path = noise_file(tmp_path / "n.raw", {}, total=1e-9)
+    path = noise_file(tmp_path, {}, total=1e-9)
     with pytest.raises(bench.BenchError, match="no source"):
         noise.source_spectra(path)
 
@@ -344,7 +330,7 @@ def test_spectrum_without_sources_fails(tmp_path):
 def test_spectrum_that_is_not_finite_fails(tmp_path):
     values = np.full(9, 1e-9)
     values[4] = np.nan
-    path = noise_file(tmp_path / "n.raw", {"onoise_r1_thermal": values}, total=1e-9)
+    path = noise_file(tmp_path, {"onoise_r1_thermal": values}, total=1e-9)
     with pytest.raises(bench.BenchError, match="not finite"):
         noise.source_spectra(path)
 
@@ -355,28 +341,28 @@ def test_missing_spectrum_fails(tmp_path):
 
 
 def test_garbled_spectrum_fails(tmp_path):
-    path = noise_file(tmp_path / "n.raw", {"onoise_r1_thermal": 1e-9})
+    path = noise_file(tmp_path, {"onoise_r1_thermal": 1e-9})
     path.write_bytes(path.read_bytes()[:-20])
     with pytest.raises(Exception):
         noise.source_spectra(path)
 
 
 # ---------------------------------------------------------------- qh
-def qh_file(path: Path, ratio: complex, summing: float = 1e-3) -> Path:
+def qh_file(folder: Path, ratio: complex, summing: float = 1e-3) -> Path:
     frequency = np.geomspace(1e3, 1e11, 9)
     ones = np.ones(9, dtype=complex)
-    return raw_file(path, ("frequency", "v(outp)", "v(outn)", "v(sumn)", "v(sump)"),
+    return raw_file(folder, ("frequency", "v(outp)", "v(outn)", "v(sumn)", "v(sump)"),
                     [frequency * ones, ratio * summing / 2 * ones, -ratio * summing / 2 * ones,
                      summing / 2 * ones, -summing / 2 * ones], complex_values=True)
 
 
 def test_qh_from_the_output_over_the_summing_node(tmp_path):
-    assert noise.summing_share(qh_file(tmp_path / "qh.raw", 1.385)) == pytest.approx(0.385)
+    assert noise.summing_share(qh_file(tmp_path, 1.385)) == pytest.approx(0.385)
 
 
 @pytest.mark.parametrize("angle, fails", [(noise.QH_ANGLE - 0.1, False), (noise.QH_ANGLE + 0.1, True)])
 def test_qh_of_a_turning_ratio_just_past_the_limit(tmp_path, angle, fails):
-    path = qh_file(tmp_path / "qh.raw", 1.2 * np.exp(1j * np.radians(angle)))
+    path = qh_file(tmp_path, 1.2 * np.exp(1j * np.radians(angle)))
     if fails:
         with pytest.raises(bench.BenchError, match="does not float"):
             noise.summing_share(path)
@@ -386,7 +372,7 @@ def test_qh_of_a_turning_ratio_just_past_the_limit(tmp_path, angle, fails):
 
 @pytest.mark.parametrize("ratio, message", [(0.4, "no capacitance"), (1.2, "do not move")])
 def test_qh_unread_fails(tmp_path, ratio, message):
-    path = qh_file(tmp_path / "qh.raw", ratio, summing=0.0 if message == "do not move" else 1e-3)
+    path = qh_file(tmp_path, ratio, summing=0.0 if message == "do not move" else 1e-3)
     with pytest.raises(bench.BenchError, match=message):
         noise.summing_share(path)
 

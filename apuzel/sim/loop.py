@@ -78,26 +78,51 @@ def _inject(source: str, on: bool) -> list[str]:
             f"alter @{source}_n[acphase] = 180"]
 
 
-def control(plan: bench.Schedule, held: dict, vdd: float) -> list[str]:
+# ---------------------------------------------------------------- held phases
+def held_cycles(plan: bench.Schedule) -> dict:
+    """The cycle of each held phase, phase 2 of the second last and phase 1 of the last."""
     last = len(plan.cycles) - 1
-    instants = {2: plan.sample(last - 1, 2), 1: plan.sample(last, 1)}
+    return {2: last - 1, 1: last}
+
+
+def transient_control(plan: bench.Schedule, held: dict) -> list[str]:
+    """The clocked transient, with its outputs and held nets at the end of each held phase."""
+    lines = bench.transient_lines(plan, held, "tran.raw")
+    for which, index in held_cycles(plan).items():
+        lines += bench.transient_values(held, which, plan.sample(index, which))
+    return lines
+
+
+def held_phase(plan: bench.Schedule, held: dict, which: int, vdd: float) -> list[str]:
+    """The frozen held point of one phase, written to op<which>.raw."""
     held_vectors = " ".join(f"v({net})" for net in held.values())
     hold_vectors = " ".join(f"v(hold_{key})" for key in held)
-    lines = bench.transient_lines(plan, held, "tran.raw")
-    for which, instant in instants.items():
-        lines += bench.transient_values(held, which, instant)
+    index = held_cycles(plan)[which]
+    return [
+        "",
+        f"* held phase {which}",
+        *bench.hold_control(plan.held_levels(index, which, vdd), held, which),
+        f"write op{which}.raw v(outp) v(outn) {held_vectors} {hold_vectors}",
+    ]
 
+
+def hold_errors(folder, plan: bench.Schedule, held: dict) -> dict:
+    """Outputs and hold sources at each frozen held point against the transient."""
+    return {which: bench.held_point_error(folder / "tran.raw", folder / f"op{which}.raw",
+                                          plan.sample(index, which), held)
+            for which, index in held_cycles(plan).items()}
+
+
+# ---------------------------------------------------------------- control
+def control(plan: bench.Schedule, held: dict, vdd: float) -> list[str]:
+    lines = transient_control(plan, held)
     probes = {2: ("vpa", "ipa"), 1: ("vpb", "ipb")}
     for which in (2, 1):
-        index = last - 1 if which == 2 else last
         voltage, current = probes[which]
         forward = [f"v({netlist.PREFIX}ci_{o})" if which == 2 else f"v({o})" for o in ("outp", "outn")]
         back = [f"v({o})" if which == 2 else f"v({netlist.PREFIX}ota_{o})" for o in ("outp", "outn")]
         lines += [
-            "",
-            f"* held phase {which}",
-            *bench.hold_control(plan.held_levels(index, which, vdd), held, which),
-            f"write op{which}.raw v(outp) v(outn) {held_vectors} {hold_vectors}",
+            *held_phase(plan, held, which, vdd),
             *_inject(voltage, True),
             AC_SWEEP,
             f"write ac{which}v.raw {' '.join(forward + back)} v(sump) v(sumn)",
@@ -129,14 +154,6 @@ def phase_loop(folder, which: int) -> tuple:
     loop = tian(_differential(voltage, *forward), _differential(voltage, *back),
                 (current[f"i({source}_p)"] - current[f"i({source}_n)"]) / 2)
     return frequency, loop, voltage
-
-
-def hold_errors(folder, plan: bench.Schedule, held: dict) -> dict:
-    """Outputs and hold sources at each frozen held point against the transient."""
-    last = len(plan.cycles) - 1
-    return {which: bench.held_point_error(folder / "tran.raw", folder / f"op{which}.raw",
-                                          plan.sample(index, which), held)
-            for which, index in ((2, last - 1), (1, last))}
 
 
 def measure(conditions: bench.Conditions, operating: bench.Operating) -> dict:

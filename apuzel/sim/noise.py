@@ -90,41 +90,16 @@ def _noise(output: str, path: str) -> list[str]:
 
 
 def control(plan: bench.Schedule, held: dict, vdd: float) -> list[str]:
-    last = len(plan.cycles) - 1
-    instants = {2: plan.sample(last - 1, 2), 1: plan.sample(last, 1)}
-    held_vectors = " ".join(f"v({net})" for net in held.values())
-    hold_vectors = " ".join(f"v(hold_{key})" for key in held)
-    lines = bench.transient_lines(plan, held, "tran.raw")
-    for which, instant in instants.items():
-        lines += bench.transient_values(held, which, instant)
-
-    lines += [
-        "",
-        "* held phase 2",
-        *bench.hold_control(plan.held_levels(last - 1, 2, vdd), held, 2),
-        f"write op2.raw v(outp) v(outn) {held_vectors} {hold_vectors}",
-        *_inject("input"),
-        f"ac {SWEEP}",
-        "write ac2.raw v(nz_w) v(sumn) v(sump)",
-    ]
+    lines = [*loop.transient_control(plan, held), *loop.held_phase(plan, held, 2, vdd), *_inject("input"),
+             f"ac {SWEEP}", "write ac2.raw v(nz_w) v(sumn) v(sump)"]
     for key, output in PHASE2.items():
         lines += _noise(output, f"noise2_{key}.raw")
-    lines += [
-        "",
-        "* held phase 1",
-        *bench.hold_control(plan.held_levels(last, 1, vdd), held, 1),
-        f"write op1.raw v(outp) v(outn) {held_vectors} {hold_vectors}",
-        f"ac {SWEEP}",
-        "write ac1.raw v(nz_c1) v(outp) v(outn)",
-    ]
+
+    lines += [*loop.held_phase(plan, held, 1, vdd), f"ac {SWEEP}", "write ac1.raw v(nz_c1) v(outp) v(outn)"]
     for key, output in PHASE1.items():
         lines += _noise(output, f"noise1_{key}.raw")
-    lines += [
-        *_inject("output"),
-        f"ac {SWEEP}",
-        "write qh.raw v(outp) v(outn) v(sumn) v(sump)",
-    ]
-    return lines
+
+    return lines + [*_inject("output"), f"ac {SWEEP}", "write qh.raw v(outp) v(outn) v(sumn) v(sump)"]
 
 
 # ---------------------------------------------------------------- spectra
