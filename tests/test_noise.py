@@ -209,7 +209,7 @@ def transfers(frequency, c1=-1.0, z=2.5, e=1.0) -> noise.Transfers:
 def one_source(frequency, density, c1=-1.0, z=2.5, e=1.0) -> noise.Sums:
     """The sums of one source with real transfers c1, z and e."""
     p1, pz, pe = density * c1 ** 2, density * z ** 2, density * e ** 2
-    return noise.Sums(p1, pz, pe, np.sqrt(p1 * pz), np.sqrt(p1 * pe), np.sqrt(pz * pe))
+    return noise.Sums(p1, pz, pe, np.sqrt(p1 * pz), np.sqrt(pz * pe), density * c1 * e, np.zeros(frequency.size))
 
 
 FREQUENCY = np.geomspace(1e3, 1e11, 161)
@@ -231,6 +231,15 @@ def test_white_noise_adds_as_powers_and_peaks_at_half_fs():
     assert result.variance == pytest.approx(8.25 * power, rel=0.01)
     # at Fs/2, 2.5 e2 and the difference of e1 give 6.25 + 4
     assert result.density * FS / 2 == pytest.approx(10.25 * power, rel=0.01)
+
+
+def test_output_noise_of_phase_one_vanishes_at_half_fs():
+    # e[n] + e[n+1], as a white output noise refers to the input: twice its power, none at Fs/2
+    density = np.where(FREQUENCY <= 1e10, 1e-18, 0.0)
+    group = one_source(FREQUENCY, density, c1=1.0, z=0.0, e=1.0)
+    result = noise.sampled(FREQUENCY, group, transfers(FREQUENCY, c1=1.0, e=1.0), FS)
+    assert result.variance == pytest.approx(2 * 1e-18 * 1e10, rel=0.01)
+    assert result.density < 1e-3 * 2 * 1e-18 * 1e10 / (FS / 2)
 
 
 def test_sources_in_one_phase_only_add_as_powers():
@@ -282,9 +291,33 @@ def test_phase_two_runs_of_other_sources_fail():
         noise.phase_two(one, one, {"b": np.ones(2)}, 0.1)
 
 
+def test_real_cross_term_from_three_runs():
+    first, second = np.array([2.0, 0.5]), np.array([-1.0, 3.0])
+    cross = noise.real_cross({"a": first ** 2}, {"a": second ** 2}, {"a": (first + second) ** 2})
+    assert np.allclose(cross["a"], first * second)
+
+
+@pytest.mark.parametrize("past, fails", [(0.9, False), (1.1, True)])
+def test_real_cross_term_just_past_its_bound(past, fails):
+    # |F + S|^2 read as if the cross term were (1 + past CROSS_LIMIT) |F S|
+    both = 1 + 4 + 2 * 2 * (1 + past * noise.CROSS_LIMIT)
+    run = lambda: noise.real_cross({"a": np.array([1.0])}, {"a": np.array([4.0])}, {"a": np.array([both])})
+    if fails:
+        with pytest.raises(bench.BenchError, match="disagree"):
+            run()
+    else:
+        assert run()["a"][0] == pytest.approx(2.0)
+
+
+def test_real_cross_of_other_sources_fails():
+    one = {"a": np.ones(2)}
+    with pytest.raises(bench.BenchError, match="different sources"):
+        noise.real_cross(one, one, {"b": np.ones(2)})
+
+
 def test_negative_density_fails():
     density = np.full(FREQUENCY.size, 1e-18)
-    parts = noise.Parts(FREQUENCY, {"a": density}, {"a": -density}, {"a": density})
+    parts = noise.Parts(FREQUENCY, {"a": density}, {"a": -density}, {"a": density}, {"a": 0 * density})
     with pytest.raises(bench.BenchError, match="negative"):
         noise.sums(parts, ["a"])
 

@@ -21,13 +21,14 @@ LOW_GRID = 400       # points of the integration grid below Fs
 FINE     = 32        # points of the integration grid per Fs above Fs
 
 # ---------------------------------------------------------------- checks
-SUM_LIMIT  = 1e-3    # sources against ngspice's own total, relative
-TOP_LIMIT  = 0.25    # share of the total in the sweep's last decade
-QH_BAND    = 1e5     # qh is read below this frequency, Hz
-QH_ANGLE   = 5.0     # largest phase of the output over the summing node there, deg
+SUM_LIMIT   = 1e-3    # sources against ngspice's own total, relative
+CROSS_LIMIT = 1e-2    # a real cross term past the product of its magnitudes, relative
+TOP_LIMIT   = 0.25    # share of the total in the sweep's last decade
+QH_BAND     = 1e5     # qh is read below this frequency, Hz
+QH_ANGLE    = 5.0     # largest phase of the output over the summing node there, deg
 
 # .noise outputs of each phase, by the name of their raw file
-PHASE1 = {"c1": "v(nz_c1)", "e": "v(outp,outn)"}
+PHASE1 = {"c1": "v(nz_c1)", "e": "v(outp,outn)", "c1e": "v(nz_c1e)"}
 PHASE2 = {"w": "v(nz_w)", "s": "v(sumn,sump)", "ws": "v(nz_ws)"}
 
 
@@ -51,9 +52,10 @@ def quantity_sources(ratios: coef.Ratios) -> list[str]:
     """B-sources whose voltages are the held quantities that .noise reads.
 
     c1 is the phase 1 part of the charge equation, -b A - r B - qs T - (1 - r) E,
-    with A and B across Cs and Cr, T the top plates and E the output. w is the
-    voltage across Ci, output minus summing node, and ws adds the summing node,
-    from which the phase 2 quantity w - qh s is formed per source.
+    with A and B across Cs and Cr, T the top plates and E the output, and c1e
+    adds E, which gives each source's real part of C1 times E conjugate. w is
+    the voltage across Ci, output minus summing node, and ws adds the summing
+    node, from which the phase 2 quantity w - qh s is formed per source.
     """
     sampling = _differential("cs")
     crossed = _differential("cr")
@@ -68,6 +70,7 @@ def quantity_sources(ratios: coef.Ratios) -> list[str]:
         "",
         "* held quantities, noiseless",
         f"bnz_c1 nz_c1 0 v = '{c1}'",
+        f"bnz_c1e nz_c1e 0 v = '{c1} + {output}'",
         f"bnz_w  nz_w  0 v = '{w}'",
         f"bnz_ws nz_ws 0 v = '{w} + {summing}'",
     ]
@@ -144,9 +147,24 @@ class Parts:
     c1:        dict
     z:         dict
     e:         dict
+    c1e:       dict      # real part of C1 times E conjugate
 
     def names(self) -> list:
         return sorted(self.c1)
+
+
+def real_cross(first: dict, second: dict, both: dict) -> dict:
+    """Re(F S*) of each source from |F|^2, |S|^2 and |F + S|^2, which may not exceed |F S|."""
+    if not (set(first) == set(second) == set(both)):
+        raise bench.BenchError("runs of one phase name different sources")
+    cross = {}
+    for name in first:
+        values = (both[name] - first[name] - second[name]) / 2
+        bound = np.sqrt(first[name] * second[name])
+        if np.any(np.abs(values) > (1 + CROSS_LIMIT) * bound + 1e-40):
+            raise bench.BenchError(f"{name}: the runs of one phase disagree on its cross term")
+        cross[name] = np.clip(values, -bound, bound)
+    return cross
 
 
 def phase_two(w: dict, s: dict, ws: dict, qh: float) -> dict:
@@ -172,9 +190,10 @@ def read_parts(folder: Path, qh: float) -> Parts:
             same_frequencies(frequency, f, str(path))
             spectra[key] = sources
     z = phase_two(spectra["w"], spectra["s"], spectra["ws"], qh)
-    if set(spectra["c1"]) != set(spectra["e"]) or set(spectra["c1"]) != set(z):
+    c1e = real_cross(spectra["c1"], spectra["e"], spectra["c1e"])
+    if set(spectra["c1"]) != set(z):
         raise bench.BenchError("the two phases name different sources")
-    return Parts(frequency, spectra["c1"], z, spectra["e"])
+    return Parts(frequency, spectra["c1"], z, spectra["e"], c1e)
 
 
 # ---------------------------------------------------------------- transfers
@@ -235,27 +254,30 @@ def read_transfers(folder: Path, qh: float) -> Transfers:
 class Sums:
     """Power densities of a group of sources and their cross terms, V2/Hz."""
 
-    c1:  np.ndarray
-    z:   np.ndarray
-    e:   np.ndarray
-    c1z: np.ndarray
-    c1e: np.ndarray
-    ze:  np.ndarray
+    c1:      np.ndarray
+    z:       np.ndarray
+    e:       np.ndarray
+    c1z:     np.ndarray     # magnitudes of C1 Z* and Z E*
+    ze:      np.ndarray
+    c1e_re:  np.ndarray     # real part of C1 E*, and the magnitude of its imaginary part
+    c1e_im:  np.ndarray
 
 
 def sums(parts: Parts, names: list) -> Sums:
     shape = parts.frequency.shape
     if not names:
         zero = np.zeros(shape)
-        return Sums(zero, zero, zero, zero, zero, zero)
+        return Sums(zero, zero, zero, zero, zero, zero, zero)
     c1 = np.array([parts.c1[n] for n in names])
     z = np.array([parts.z[n] for n in names])
     e = np.array([parts.e[n] for n in names])
+    real = np.array([parts.c1e[n] for n in names])
     for group in (c1, z, e):
         if np.any(group < 0):
             raise bench.BenchError("a source has a negative power density")
-    return Sums(c1.sum(0), z.sum(0), e.sum(0), np.sqrt(c1 * z).sum(0), np.sqrt(c1 * e).sum(0),
-                np.sqrt(z * e).sum(0))
+    imaginary = np.sqrt(np.maximum(c1 * e - real ** 2, 0.0))
+    return Sums(c1.sum(0), z.sum(0), e.sum(0), np.sqrt(c1 * z).sum(0), np.sqrt(z * e).sum(0),
+                real.sum(0), imaginary.sum(0))
 
 
 def _log_interp(grid: np.ndarray, frequency: np.ndarray, values: np.ndarray) -> np.ndarray:
@@ -283,10 +305,11 @@ def sampled(frequency: np.ndarray, group: Sums, transfers: Transfers, fs: float,
 
     Each source adds |C1 + Z exp(j phi) + E exp(j 2 phi)|^2 with phi = pi f/Fs,
     the phase 2 sample half a period and the next phase 1 a whole period after
-    the first. Per-source magnitudes come from .noise, and the angles between
-    the three transfers from the OTA input source, which is exact for the
-    OTA's own noise and leaves the cross terms of the switches, each on in one
-    phase, near zero.
+    the first. Per-source magnitudes and the real part of C1 E* come from
+    .noise. The angles of the cross terms between the phases, and the sign of
+    the imaginary part of C1 E*, come from the OTA input source. That is exact
+    for the OTA's own noise, leaves the cross terms of a switch, on in one
+    phase only, near zero, and at the aliases of Fs/2 needs no angle for C1 E*.
     """
     frequency = np.asarray(frequency, dtype=float)
     if frequency.ndim != 1 or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
@@ -303,13 +326,18 @@ def sampled(frequency: np.ndarray, group: Sums, transfers: Transfers, fs: float,
     def integrand(points: np.ndarray) -> np.ndarray:
         phi = np.pi * points / fs
         values = {key: _log_interp(points, frequency, getattr(group, key))
-                  for key in ("c1", "z", "e", "c1z", "c1e", "ze")}
+                  for key in ("c1", "z", "e", "c1z", "ze", "c1e_im")}
+        # the real cross term goes over as its share of the magnitudes, which keeps it bounded
+        product = np.sqrt(group.c1 * group.e)
+        share = np.divide(group.c1e_re, product, out=np.zeros_like(product), where=product > 0)
+        real = np.interp(np.log(points), np.log(frequency), share) * np.sqrt(values["c1"] * values["e"])
         c1 = _phasor(points, frequency, transfers.c1)
         z = _phasor(points, frequency, transfers.z)
         e = _phasor(points, frequency, transfers.e)
+        quadrature = np.sign(np.sin(c1 - e)) * values["c1e_im"]
         return (values["c1"] + values["z"] + values["e"]
                 + 2 * values["c1z"] * np.cos(c1 - z - phi)
-                + 2 * values["c1e"] * np.cos(c1 - e - 2 * phi)
+                + 2 * (real * np.cos(2 * phi) + quadrature * np.sin(2 * phi))
                 + 2 * values["ze"] * np.cos(z - e - phi))
 
     values = integrand(grid)
