@@ -309,6 +309,13 @@ def test_real_cross_term_just_past_its_bound(past, fails):
         assert run()["a"][0] == pytest.approx(2.0)
 
 
+def test_real_cross_term_of_a_faint_source_passes_with_the_rounding_of_the_runs():
+    # a switch's series resistance at 1 kHz, 1e-12 of the other run and rounded at 5e-9 of it
+    faint, strong = np.array([1.2e-59]), np.array([1.2e-36])
+    cross = noise.real_cross({"a": faint}, {"a": strong}, {"a": strong * (1 - 5e-9)})
+    assert abs(cross["a"][0]) <= math.sqrt(faint[0] * strong[0])
+
+
 def test_real_cross_of_other_sources_fails():
     one = {"a": np.ones(2)}
     with pytest.raises(bench.BenchError, match="different sources"):

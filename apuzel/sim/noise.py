@@ -23,6 +23,7 @@ FINE     = 32        # points of the integration grid per Fs above Fs
 # ---------------------------------------------------------------- checks
 SUM_LIMIT   = 1e-3    # sources against ngspice's own total, relative
 CROSS_LIMIT = 1e-2    # a real cross term past the product of its magnitudes, relative
+ROUNDING    = 1e-6    # of the three runs' sum, allowed beside it
 TOP_LIMIT   = 0.25    # share of the total in the sweep's last decade
 QH_BAND     = 1e5     # qh is read below this frequency, Hz
 QH_ANGLE    = 5.0     # largest phase of the output over the summing node there, deg
@@ -161,7 +162,9 @@ def real_cross(first: dict, second: dict, both: dict) -> dict:
     for name in first:
         values = (both[name] - first[name] - second[name]) / 2
         bound = np.sqrt(first[name] * second[name])
-        if np.any(np.abs(values) > (1 + CROSS_LIMIT) * bound + 1e-40):
+        # the difference of three runs carries their rounding, about 1e-8 of their sum
+        allowed = (1 + CROSS_LIMIT) * bound + ROUNDING * (first[name] + second[name] + both[name])
+        if np.any(np.abs(values) > allowed):
             raise bench.BenchError(f"{name}: the runs of one phase disagree on its cross term")
         cross[name] = np.clip(values, -bound, bound)
     return cross
