@@ -104,13 +104,18 @@ the terms as powers gives 33. Near Fs the exponentials turn, and for white
 noise the cross terms average out and the weights add as powers.
 
 ngspice's .noise gives each source's power at each held quantity but no
-phase. The bench therefore takes the magnitudes of C1, Z and E from three
-.noise runs and the angles between them from a source in series with each
-OTA input, driven differentially in an AC run of each phase. This is exact
-for the OTA's own noise, which the OTA refers to its input alike in both
-phases wherever the angle matters. A switch is closed in one phase only, and
-its noise has no memory from one cycle to the next, so its cross terms stay
-near zero whatever angle they take.
+phase. The bench therefore takes the magnitudes of C1, Z and E from .noise
+runs on c1, z and e, and the real part of C1 E* from a further run on c1 + e,
+since both lie in phase 1. The angles of the cross terms between the phases,
+and the sign of the imaginary part of C1 E*, come from a source in series
+with each OTA input, driven differentially in an AC run of each phase. This
+is exact for the OTA's own noise, which the OTA refers to its input alike in
+both phases wherever the angle matters. A switch is closed in one phase only,
+so its cross terms between the phases stay near zero, and at the aliases of
+Fs/2 the term of C1 E* needs its real part alone. A first version of the
+bench took the angle of C1 E* from the OTA input source as well, and read
+260.945 uV and 53.9 nV/rtHz at tt in a sign-off run of 2026-12-23, against
+260.941 uV and 53.0 nV/rtHz in the run of section 5.
 
 2.4 qh, band and density
 ------------------------
@@ -164,15 +169,17 @@ bench reads them. Every sweep has 20 points a decade from 1 kHz to 100 GHz.
      - AC, OTA input source
      - C1 and E of the OTA input
    * - 1
-     - two .noise runs
-     - c1 and e
+     - three .noise runs
+     - c1, e and c1 + e, from which each source's real part of C1 E*
    * - 1
      - AC, current into the outputs
      - qh
 
 A device's total is dropped in favour of its mechanisms, and the sources of
-each run must add up to ngspice's own total within 0.1 %. The bench prints
-the figures of the following table.
+each run must add up to ngspice's own total within 0.1 %. A source's real
+part of C1 E* may exceed the product of its magnitudes by 1 % and by 1e-6 of
+the three runs' sum, which covers their rounding, and the bench fails beyond.
+The bench prints the figures of the following table.
 
 .. list-table::
    :header-rows: 1
@@ -241,13 +248,19 @@ behind clocked noiseless conductances. The switches of
    * - combination
      - a source with the OTA's transfers, falling off above 100 kHz, adds
        6.25 times its power, white noise to 10 GHz 8.25 times, and 10.25
-       times at Fs/2, a
+       times at Fs/2, white output noise of phase 1 twice its power and
+       nothing at Fs/2, a
        source of one phase adds as a power, and a sweep short of 1 kHz or of
        ten times Fs fails
    * - spectra
      - device totals dropped, sources 0.09 % and 0.11 % off the total either
        side of the limit, and a missing, garbled, non-finite or sourceless
        spectrum, which fail
+   * - cross terms
+     - Re(F S*) read back from three runs, a cross term 0.9 % and 1.1 %
+       past the product of the magnitudes either side of the limit, a faint
+       source within the runs' rounding, and runs that name other sources,
+       which fail
    * - qh
      - the ratio read back, turns of 4.9 and 5.1 degrees, a qh of -0.6 and
        still summing nodes
@@ -291,7 +304,7 @@ The figures of the noise bench in ``signoff run signoff/hpf1.toml`` on
      - top decade (%)
    * - tt
      - 260.9
-     - 53.9
+     - 53.0
      - 23.1
      - 43.6
      - 78.7
@@ -299,7 +312,7 @@ The figures of the noise bench in ``signoff run signoff/hpf1.toml`` on
      - 9.0
    * - tt_cold
      - 225.4
-     - 47.2
+     - 46.4
      - 21.3
      - 42.8
      - 75.1
@@ -307,7 +320,7 @@ The figures of the noise bench in ``signoff run signoff/hpf1.toml`` on
      - 9.1
    * - tt_hot
      - 303.5
-     - 62.6
+     - 61.6
      - 23.8
      - 44.2
      - 80.9
@@ -315,7 +328,7 @@ The figures of the noise bench in ``signoff run signoff/hpf1.toml`` on
      - 8.4
    * - ss_cold
      - 234.8
-     - 45.6
+     - 45.2
      - 21.4
      - 48.1
      - 74.2
@@ -323,7 +336,7 @@ The figures of the noise bench in ``signoff run signoff/hpf1.toml`` on
      - 7.7
    * - ss_hot
      - 307.9
-     - 61.3
+     - 60.6
      - 23.9
      - 46.1
      - 79.9
@@ -331,7 +344,7 @@ The figures of the noise bench in ``signoff run signoff/hpf1.toml`` on
      - 7.8
    * - ff_cold
      - 222.2
-     - 48.0
+     - 47.1
      - 21.6
      - 40.7
      - 76.4
@@ -339,7 +352,7 @@ The figures of the noise bench in ``signoff run signoff/hpf1.toml`` on
      - 10.3
    * - ff_hot
      - 301.4
-     - 62.7
+     - 61.7
      - 24.0
      - 43.1
      - 82.1
@@ -347,7 +360,7 @@ The figures of the noise bench in ``signoff run signoff/hpf1.toml`` on
      - 8.7
    * - sf_cold
      - 234.2
-     - 47.5
+     - 46.7
      - 22.9
      - 46.3
      - 75.3
@@ -355,7 +368,7 @@ The figures of the noise bench in ``signoff run signoff/hpf1.toml`` on
      - 10.3
    * - sf_hot
      - 304.4
-     - 62.9
+     - 61.9
      - 23.9
      - 44.5
      - 80.7
@@ -363,7 +376,7 @@ The figures of the noise bench in ``signoff run signoff/hpf1.toml`` on
      - 8.6
    * - fs_cold
      - 225.0
-     - 46.8
+     - 46.1
      - 21.5
      - 42.4
      - 75.1
@@ -371,7 +384,7 @@ The figures of the noise bench in ``signoff run signoff/hpf1.toml`` on
      - 9.0
    * - fs_hot
      - 303.9
-     - 62.3
+     - 61.4
      - 23.9
      - 44.3
      - 81.2
@@ -395,7 +408,7 @@ input with the shape 1 + exp(-j 2 phi), zero at Fs/2. The total over the
 Nyquist band therefore rests on noise that the modulator's band at Fs/2 does
 not see. Runs of the bench at tt on 2026-12-23 with cload raised from 0.5 pF
 to 2 and 8 pF, outside the specification, read 239 and 200 uV where the
-density at Fs/2 moved only from 53.9 to 52.7 and 49.1 nV/rtHz.
+density at Fs/2 moved only from 53.0 to 51.7 and 48.0 nV/rtHz.
 
 6 Study
 =======
@@ -427,7 +440,7 @@ method's 4kT/Cs and the thesis's 5kT/Cs at 125 C.
      - 92.0
      - 21.8
      - 39.9
-     - 70.3
+     - 69.1
    * - 6
      - 4.87
      - 249.1
@@ -436,7 +449,7 @@ method's 4kT/Cs and the thesis's 5kT/Cs at 125 C.
      - 75.1
      - 25.8
      - 48.5
-     - 57.0
+     - 56.2
    * - 8
      - 6.50
      - 233.2
@@ -445,16 +458,16 @@ method's 4kT/Cs and the thesis's 5kT/Cs at 125 C.
      - 65.0
      - 29.8
      - 56.9
-     - 49.3
+     - 48.7
    * - 10
      - 8.12
      - 223.1
-     - 259.1
+     - 259.0
      - 52.0
      - 58.2
      - 33.8
      - 65.3
-     - 44.1
+     - 43.6
    * - 12
      - 9.74
      - 216.0
@@ -463,7 +476,7 @@ method's 4kT/Cs and the thesis's 5kT/Cs at 125 C.
      - 53.1
      - 37.8
      - 73.6
-     - 40.3
+     - 39.9
    * - 14
      - 11.37
      - 210.7
@@ -472,7 +485,7 @@ method's 4kT/Cs and the thesis's 5kT/Cs at 125 C.
      - 49.2
      - 41.7
      - 81.9
-     - 37.4
+     - 37.0
 
 The total falls only from 323 to 245 uV at 125 C while Cs grows 3.5 times,
 because the output's wideband noise of section 5 depends on cload and the
@@ -492,17 +505,17 @@ study. A Cs chosen by either rule misses the row.
 
 ``python -m apuzel.sim.noise_study --unit 14.1 --units 5`` halves the
 capacitors of the design with their ratios kept. Its run of 2026-12-23 read
-375 uV and 90.3 nV/rtHz at Fs/2 at tt_hot, against 304 uV and 62.6 nV/rtHz
+375 uV and 88.4 nV/rtHz at Fs/2 at tt_hot, against 304 uV and 61.6 nV/rtHz
 for the design. The noise bench sees that fault, but the design misses the
 row as well.
 
 7 Run time
 ==========
 
-A run of the noise bench on the schematic took 10.8 s at tt, 12.0 s at
-ss_cold, 10.5 s at ff_hot and 10.6 s at tt_hot on 2026-12-23, four runs at a
+A run of the noise bench on the schematic took 13.2 s at tt, 14.4 s at
+ss_cold, 13.8 s at ff_hot and 13.8 s at tt_hot on 2026-12-23, four runs at a
 time on cores of their own, taken by taskset, and nothing else running. The
-study's twelve runs took 36 s on four workers.
+study's twelve runs took 48 s on four workers.
 
 8 Open points
 =============
