@@ -30,12 +30,12 @@ switches leave behind. The bench therefore reads, in each half, the voltages
 A across Cs and B across Cr at the end of phase 1 and the voltage w across
 Ci, output minus summing node, at the end of phase 2.
 
-The output is not the held quantity of phase 2. With the OTA's input noise
-e2 on the summing node, the output in phase 2 carries (1 + b + r) e2, or
-3.5 e2. When the plate switch opens, the summing node's own part leaves with
-the node, and Ci keeps (b + r) e2, or 2.5 e2. Reading the output and
-referring it to the input through 1/b would weigh e2 by 49 in power, where
-the held charge gives 25.
+The output is not the held quantity of phase 2. With the OTA's input noise e2
+on the summing node and no other capacitance there, the output in phase 2
+carries (1 + b + r) e2, or 3.5 e2. When the plate switch opens, the summing
+node's own part leaves with the node, and Ci keeps (b + r) e2, or 2.5 e2.
+Reading the output and referring it to the input through 1/b would weigh e2
+by 49 in power, where the held charge gives 25.
 
 The summing node also keeps a charge of its own. The input pair's gates,
 the switch junctions and the wiring put a capacitance qh Ci on it, whose
