@@ -172,13 +172,8 @@ def real_cross(first: dict, second: dict, both: dict) -> dict:
 
 def phase_two(w: dict, s: dict, ws: dict, qh: float) -> dict:
     """|W - qh S|^2 of each source from |W|^2, |S|^2 and |W + S|^2."""
-    if not (set(w) == set(s) == set(ws)):
-        raise bench.BenchError("phase 2 runs name different sources")
-    z = {}
-    for name in w:
-        cross = ws[name] - w[name] - s[name]
-        z[name] = np.maximum(w[name] + qh ** 2 * s[name] - qh * cross, 0.0)
-    return z
+    cross = real_cross(w, s, ws)
+    return {name: np.maximum(w[name] + qh ** 2 * s[name] - 2 * qh * cross[name], 0.0) for name in w}
 
 
 def read_parts(folder: Path, qh: float) -> Parts:
