@@ -74,6 +74,10 @@ two voltages are per um of width.
    * - cdb
      - F/um
      - drain to body, intrinsic part and junction of the drain strip
+   * - cjd
+     - F/um
+     - the junction of the drain strip alone, which the schematic netlist
+       leaves out because it gives its devices no drain area
    * - sth
      - A\ :sup:`2`/Hz/um
      - white drain-current noise density at 1 MHz, every noise generator of
@@ -236,7 +240,10 @@ four nfet points at tt and 27 C.
 
 The following build times were measured by ``make tables`` and by
 ``taskset -c 0,1 make tables`` on 2026-12-22, on a machine of 8 cores with
-nothing else running. Each table file is 14.3 MB, 214 MB for all 15 corners.
+nothing else running. Each table file was then 14.3 MB, 214 MB for all 15
+corners. The quantity cjd, added on 2026-12-23, brings a file to 15.5 MB and
+all 15 to 232 MB, by ``make tables`` on eight cores in 302 s while another
+run shared the machine.
 
 .. list-table::
    :header-rows: 1

@@ -53,7 +53,7 @@ PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdb", "capbd",
               "cgso", "cgdo", "cgbo", "vth", "vdsat")
 
 # Table quantities, per um of width except the voltages
-PER_WIDTH  = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "sth", "sfl")
+PER_WIDTH  = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "cjd", "sth", "sfl")
 VOLTAGES   = ("vth", "vdsat")
 QUANTITIES = PER_WIDTH + VOLTAGES
 
@@ -322,6 +322,7 @@ def figures(values: dict, width: float = FINGER_WIDTH) -> dict:
         "cgs":   (-values["cgs"] + values["cgso"]) / width,
         "cgd":   (-values["cgd"] + values["cgdo"]) / width,
         "cdb":   (-values["cdb"] + values["capbd"]) / width,
+        "cjd":   values["capbd"] / width,
         "sth":   values["sth"] / width,
         "sfl":   values["sfl"] / width,
         "vth":   np.abs(values["vth"]),

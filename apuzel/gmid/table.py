@@ -12,7 +12,7 @@ import numpy as np
 from apuzel.gmid import sweep
 
 TABLES    = Path("build/gmid")
-FORMAT    = 1
+FORMAT    = 2
 GRID_AXES = ("l", "vsb", "vds", "vgs")
 
 
@@ -70,6 +70,10 @@ class Tables:
     def at_density(self, channel: str, l: float, density: float, vds: float, vsb: float) -> dict:
         """Quantities and VGS at a drain current per um, interpolated in L, VDS and VSB."""
         return self._across_lengths(self._at_density, channel, l, density, vds, vsb)
+
+    def at_vgs(self, channel: str, l: float, vgs: float, vds: float, vsb: float) -> dict:
+        """Quantities at a VGS, interpolated in L, VGS, VDS and VSB."""
+        return self._across_lengths(self._at_vgs, channel, l, vgs, vds, vsb)
 
     def _across_lengths(self, at_length, channel: str, l: float, value: float, vds: float,
                         vsb: float) -> dict:
@@ -183,6 +187,12 @@ class Tables:
                              f"range {current[0] * 1e6:.4g} to {current[-1] * 1e6:.4g} uA/um at "
                              f"L = {self.grid.l[li]:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
         return {q: float(np.interp(density, current, curves[q])) for q in curves}
+
+    def _at_vgs(self, channel: str, block: dict, li: int, vgs: float, vds: float,
+                vsb: float) -> dict:
+        self._check_range("vgs", vgs)
+        curves = self._curves(block, li, vds, vsb)
+        return {q: float(np.interp(vgs, curves["vgs"], curves[q])) for q in curves}
 
 
 def _mix(a, b, weight: float):
