@@ -199,6 +199,14 @@ RULES = {
     "m4.3":       0.065,   # met4 enclosure of via3
     "m4.4a":      0.24,    # met4 area, um2
     "m4.5ab":     0.40,    # met4 spacing beside met4 wider than 3 um
+    "via4.1":     0.80,    # via4 size
+    "via4.2":     0.80,    # via4 spacing
+    "via4.4":     0.19,    # met4 enclosure of via4
+
+    # metal 5
+    "m5.1":       1.60,    # met5 width
+    "m5.2":       1.60,    # met5 spacing
+    "m5.3":       0.31,    # met5 enclosure of via4
 
     # MIM capacitor
     "capm.1":     1.00,    # capm width

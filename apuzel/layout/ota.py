@@ -47,8 +47,8 @@ def ring_of(name: str, devices: list) -> tuple[str, str]:
     return "p", "vss"
 
 
-def draw_row(layout: db.Layout, name: str, devices: list) -> Row:
-    cell = layout.create_cell(f"{ota.CELL}_{name}")
+def draw_row(layout: db.Layout, name: str, devices: list, prefix: str = ota.CELL) -> Row:
+    cell = layout.create_cell(f"{prefix}_{name}")
     canvas = prim.Canvas(layout, cell)
     terminals = []
     boxes = []
@@ -137,3 +137,8 @@ def build(design: dict) -> db.Layout:
 def write(design: dict, path: Path) -> None:
     layout = build(design)
     layout.write(str(path))
+
+
+def footprint(design: dict) -> prim.Footprint:
+    layout = build(design)
+    return prim.footprint(layout.cell(ota.CELL).bbox())

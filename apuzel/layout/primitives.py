@@ -351,3 +351,22 @@ def mim(canvas: Canvas, x0: int, y0: int, w: int, l: int, top: str, bottom: str)
         Terminal(bottom, tab_x, tab_y, up=False, layer="met4"),
     ]
     return Drawn(box, terminals)
+
+
+# ---------------------------------------------------------------- footprint
+@dataclass(frozen=True)
+class Footprint:
+    width_um:  float
+    height_um: float
+
+    @property
+    def area_um2(self) -> float:
+        return round(self.width_um * self.height_um, 6)
+
+
+def um(value: int) -> float:
+    return round(value * kit.DBU, 6)
+
+
+def footprint(box: db.Box) -> Footprint:
+    return Footprint(um(box.width()), um(box.height()))

@@ -44,8 +44,8 @@ class Router:
         self.right = 0
 
     # ------------------------------------------------------------ stack
-    def stack(self, rows: list) -> None:
-        """Place rows bottom to top, leaving a channel under each."""
+    def stack(self, rows: list, open_top: bool = False) -> None:
+        """Place rows bottom to top, leaving a channel under each and, if open_top, one over the last."""
         placed = []
         below = []
         base = 0
@@ -79,8 +79,15 @@ class Router:
             self.right = max(self.right, box.right)
             below = [prim.Terminal(t.net, t.x, t.y + dy, t.up, t.layer) for t in row.terminals if t.up]
             base = box.top
-        if below:
+        if below and not open_top:
             raise ValueError("the top row has terminals that point up")
+
+        # channel over the top row
+        up_y = {net: base + CHANNEL_EDGE + TRACK // 2 + i * TRACK_PITCH
+                for i, net in enumerate(sorted({t.net for t in below}))}
+        for terminal in below:
+            self._riser(terminal, terminal.y, up_y[terminal.net], up=True)
+        self._collect(below, up_y)
 
     def _collect(self, terminals: list, heights: dict) -> None:
         xs = defaultdict(list)
