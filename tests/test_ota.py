@@ -5,14 +5,14 @@
 import copy
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from apuzel import design, kit, ota, spec
+from apuzel import design, ota, spec
 from apuzel.gmid import build, sweep, table
 from apuzel.schematic import xschem
+from apuzel.sim import bench
 from apuzel.sizing import estimate
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -40,26 +40,11 @@ def figures(log: str) -> dict:
     return values
 
 
-def run_bench(bench: Path, netlist: Path, corner_name: str, folder: Path) -> dict:
+def run_bench(deck: Path, netlist: Path, corner_name: str, folder: Path) -> dict:
     """The bench at one corner of the limits file, with the header that signoff writes."""
     corner = spec.load(ROOT / spec.LIMITS).corner(corner_name)
-    lines = bench.read_text().splitlines()
-    header = [
-        f".lib {kit.model_library()} {corner.process}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
-        *(f".param {name}={value:g}" for name, value in corner.params.items()),
-        f".include {netlist}",
-    ]
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / bench.name
-    deck.write_text("\n".join([lines[0], *header, *lines[1:]]) + "\n")
-    (folder / ".spiceinit").write_text(kit.spice_init().read_text())
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                          text=True, timeout=600)
-    log = done.stdout + done.stderr
+    log = bench.deck_run(deck, netlist, corner, folder)
     (folder / "run.log").write_text(log)
-    assert done.returncode == 0, log[-2000:]
     errors = [line for line in log.splitlines() if line.startswith("Error")]
     assert not errors, errors
     return figures(log)
@@ -217,7 +202,7 @@ def test_every_device_saturated_at_tt(devices_at_tt):
 
 # ---------------------------------------------------------------- bench failures
 def test_bench_on_a_missing_netlist_fails(tmp_path):
-    with pytest.raises(AssertionError):
+    with pytest.raises(bench.BenchError):
         run_bench(BENCHES / "ota_op.sp", tmp_path / "absent.spice", "tt", tmp_path / "run")
 
 
@@ -228,7 +213,7 @@ def test_bench_on_a_dead_ota_fails(netlist, tmp_path):
     assert dead != text
     broken = tmp_path / "dead.spice"
     broken.write_text(dead)
-    with pytest.raises(AssertionError):
+    with pytest.raises(bench.BenchError):
         run_bench(BENCHES / "ota_op.sp", broken, "tt", tmp_path / "run")
 
 
@@ -306,7 +291,7 @@ def test_edge_servo_just_past_its_limit_fails(tmp_path):
     # The fixture's common mode stops 1.1 times the limit short of each edge.
     limit = deck_value("edge_limit_mv")
     reach = deck_value("edge") - 1.1 * limit / 1e3
-    with pytest.raises(AssertionError, match="edge servo ended"):
+    with pytest.raises(bench.BenchError, match="edge servo ended"):
         run_bench(BENCHES / "ota_op.sp", ideal(tmp_path, cm_reach=f"{reach:.7f}"), "tt", tmp_path / "run")
 
 
@@ -329,12 +314,12 @@ def test_edge_servo_reaches_the_edge_with_a_weak_cmfb(tmp_path):
 
 def test_cell_without_the_cmfb_node_fails(tmp_path):
     # Its own feedback holds the outputs, so the old hold check read 0 mV.
-    with pytest.raises(AssertionError, match="CMFB node cmc not reached"):
+    with pytest.raises(bench.BenchError, match="CMFB node cmc not reached"):
         run_bench(BENCHES / "ota_op.sp", OWN_CMFB, "tt", tmp_path / "run")
 
 
 def test_bench_on_a_garbled_netlist_fails(tmp_path):
     garbled = tmp_path / "garbled.spice"
     garbled.write_text(IDEAL.read_text().replace(".ends", ""))
-    with pytest.raises(AssertionError):
+    with pytest.raises(bench.BenchError):
         run_bench(BENCHES / "ota_op.sp", garbled, "tt", tmp_path / "run")

@@ -440,6 +440,19 @@ def run(deck: str, folder: Path, name: str) -> str:
     return log
 
 
+def deck_run(deck: Path, netlist_path: Path, corner: spec.Corner, folder: Path) -> str:
+    """A plain deck at one corner, with the header that signoff puts after its title; the log."""
+    title, *rest = Path(deck).read_text().splitlines()
+    header = [
+        f".lib {kit.model_library()} {corner.process}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        *(f".param {key}={value:g}" for key, value in corner.params.items()),
+        f".include {Path(netlist_path).resolve()}",
+    ]
+    return run("\n".join([title, *header, *rest]) + "\n", folder, Path(deck).stem)
+
+
 def waveform(path: Path, names: tuple) -> dict:
     plot = raw.read(path)
     missing = [name for name in names if name not in plot]

@@ -269,7 +269,8 @@ def copy_name(transfer: int, run: str) -> str:
 
 
 def measure(conditions: bench.Conditions, operating: bench.Operating,
-            outputs: tuple = OUTPUTS, measured: tuple = MEASURED, slewed: tuple = SLEWED) -> dict:
+            outputs: tuple = OUTPUTS, measured: tuple = MEASURED, slewed: tuple = SLEWED,
+            transfers: bool = True) -> dict:
     folder = conditions.folder
     figures = {}
 
@@ -311,6 +312,8 @@ def measure(conditions: bench.Conditions, operating: bench.Operating,
     ends = [sequence.value(first + index, 2) for index in range(-1, len(outputs))]
     for index, value in enumerate(ends[1:]):
         figures[f"out{index}_v"] = value
+    if not transfers:
+        return figures
 
     # Each transfer resumes every one of its runs from the sequence at the start
     # of its phase 1, so that they are alike up to there.
