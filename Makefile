@@ -5,6 +5,7 @@
 PYTHON ?= python3
 APUZEL  = $(PYTHON) -m apuzel.cli
 DESIGN  = design/hpf1.yaml
+HAND    = design/hpf1_hand.yaml
 
 # The filter has a schematic but no layout yet
 SCHEMATIC_CELLS = hpf1_ota hpf1
@@ -19,7 +20,8 @@ GDS   = $(LAYOUT_CELLS:%=build/gds/%.gds)
 TABLES = build/gmid/index.json
 GMID_SOURCES = $(wildcard apuzel/gmid/*.py) apuzel/kit.py
 
-.PHONY: all views tables tables-summary tables-speed schematics layout signoff check-rings test clean
+.PHONY: all views tables tables-summary tables-speed predict hand check-prediction schematics \
+        layout signoff check-rings test clean
 
 all: signoff
 
@@ -37,6 +39,17 @@ tables-summary: $(TABLES)
 
 tables-speed:
 	$(APUZEL) tables-speed
+
+# ---------------------------------------------------------------- sizing
+predict: $(TABLES)
+	$(APUZEL) predict
+
+# The hand design is committed, so this rewrites it from the design file and the tables
+hand: $(TABLES)
+	$(APUZEL) size --method hand --out $(HAND)
+
+check-prediction: $(TABLES)
+	$(PYTHON) -m apuzel.checks.prediction $(DESIGN) $(HAND)
 
 # ---------------------------------------------------------------- schematics
 schematics: $(SPICE)
@@ -57,7 +70,7 @@ check-rings: build/gds/hpf1_ota.gds
 signoff: views
 	signoff run signoff/hpf1.toml
 
-test:
+test: $(TABLES)
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from apuzel import design, kit
+from apuzel import design, kit, spec
 
 
 def schematics(args) -> int:
@@ -47,6 +47,41 @@ def tables_speed(args) -> int:
     return 0
 
 
+def predict(args) -> int:
+    import time
+
+    from apuzel.sizing import model
+    from apuzel.layout import floorplan
+
+    start = time.monotonic()
+    sized = design.load(args.design)
+    specification = spec.load(args.limits)
+    tables = model.load_tables([corner.name for corner in specification.corners], Path(args.tables))
+    area = floorplan.footprint(sized).area_um2
+    prediction = model.predict(sized, specification, tables, area, args.view)
+    print(f"predicted figures of {args.design}, {args.view} view; * marks the worst corner of a row")
+    print(model.table_text(prediction), end="")
+    print(f"predicted in {time.monotonic() - start:.1f} s")
+    return 0
+
+
+def size(args) -> int:
+    from apuzel.sizing import hand, model
+
+    if args.method != "hand":
+        raise ValueError(f"no sizing method {args.method!r}; the sizer's study is not built yet")
+    template = design.load(args.design)
+    specification = spec.load(args.limits)
+    typical = model.load_tables(["tt"], Path(args.tables))["tt"]
+    sized, targets = hand.size(template, specification, typical)
+    out = Path(args.out)
+    out.write_text(hand.text(sized, targets, args.design))
+    design.load(out)
+    print(f"wrote {out}: Cs of {targets.cs_units} units, GBW {targets.gbw_hz / 1e6:.1f} MHz, "
+          f"slew {targets.slew / 1e6:.1f} V/us, A0 {targets.a0_db:.1f} dB at tt")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="apuzel")
     parser.add_argument("--design", default=str(design.DESIGN))
@@ -60,6 +95,20 @@ def main(argv=None) -> int:
     step = steps.add_parser("layout", help="draw the layouts")
     step.add_argument("--gds", default="build/gds")
     step.set_defaults(run=layout)
+
+    step = steps.add_parser("predict", help="print the model's figures at every corner")
+    step.add_argument("--tables", default="build/gmid")
+    step.add_argument("--limits", default=str(spec.LIMITS))
+    step.add_argument("--view", default="layout", choices=("layout", "schematic"),
+                      help="devices with junctions as drawn, or without as the schematic netlists them")
+    step.set_defaults(run=predict)
+
+    step = steps.add_parser("size", help="size the filter and write a design file")
+    step.add_argument("--method", required=True, help="hand, today's hand method")
+    step.add_argument("--out", default="design/hpf1_hand.yaml")
+    step.add_argument("--tables", default="build/gmid")
+    step.add_argument("--limits", default=str(spec.LIMITS))
+    step.set_defaults(run=size)
 
     step = steps.add_parser("tables", help="build the device and switch tables of every corner")
     step.add_argument("--out", default="build/gmid")
