@@ -345,7 +345,7 @@ The worst predicted corner of both designs is ss_hot for gm, sf_hot for
 GBW and ff_cold for slew. 23 of the 24 compared figures lie within 20 %.
 The slew of ``design/hpf1.yaml`` at ff_cold is predicted 21.2 % high and
 misses. It stands as a listed miss of ``tests/test_prediction.py`` and
-section 7 gives its cause. Every prediction of the table lies above its
+section 8 gives its cause. Every prediction of the table lies above its
 simulation, gm by 1.5 to 4.5 %, GBW by 1.4 to 8.2 % and slew by 9.7 to
 21.2 %.
 
@@ -520,10 +520,12 @@ each against the model's schematic view.
    * - Figure
      - Gap
    * - slew
-     - 9.7 to 21.2 % high. In the bench the falling output reaches its
-       level early and the common mode drops, while the rising output
-       slews on, so the fitted differential slope is lower than 2 I_out /
-       C_load. The model has no common mode
+     - 9.7 to 21.2 % high. In the step bench of the full sign-off run, at
+       tt and at ff_cold, the falling output passes 80 % of its change
+       about 2 ns before the rising one, and the common mode dips to
+       0.78 and 0.76 V. The rising output then slews on alone, so the
+       fitted differential slope is lower than 2 I_out / C_load. The model
+       has no common mode
    * - ugf1
      - 8.1 to 20.5 % high, the phase 1 loop, whose load is the output's
        own capacitance and Cr behind the cross switch. ugf2 reads 2.3 to

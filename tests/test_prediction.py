@@ -21,9 +21,9 @@ LIMITS  = ROOT / spec.LIMITS
 
 # Listed misses of the comparison, with the figures of the run that found them
 MISSES = {
-    ("hpf1.yaml", "slew_v_us"): "2 I_out / C_load reads 245.4 against 202.4 V/us at ff_cold, +21.2 %: "
-                                "the falling output reaches its level early and the differential "
-                                "slope is the rising side's for part of the 20 to 80 % window",
+    ("hpf1.yaml", "slew_v_us"): "2 I_out / C_load reads 245.4 against 202.4 V/us at ff_cold, +21.2 %; "
+                                "the model has no common mode, and in the step bench the falling "
+                                "output reaches its level before the rising one",
 }
 
 
@@ -222,8 +222,8 @@ def test_noise_at_tt_against_the_noise_bench(committed_at_tt):
     assert predicted.switch_uv == pytest.approx(noisy["switch_uv"], rel=0.25)
 
 
-@pytest.mark.xfail(reason="the model reads 0.0080 % against the bench's 0.0265 % at tt: it has no "
-                          "common-mode kick of unequal slewing", strict=False)
+@pytest.mark.xfail(reason="the model reads 0.0080 % against the bench's 0.0265 % at tt, and it "
+                          "leaves out the common-mode kick of unequal slewing", strict=False)
 def test_settling_at_tt_against_the_step_bench(committed_at_tt):
     predicted, _, stepped = committed_at_tt
     assert predicted.settle_pct == pytest.approx(stepped["settle_pct"], rel=0.5)

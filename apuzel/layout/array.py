@@ -66,20 +66,14 @@ class Units:
     counts: dict
 
 
-@dataclass(frozen=True)
-class ArrayFootprint:
+@dataclass(frozen=True, kw_only=True)
+class ArrayFootprint(prim.Footprint):
     rows:         int
     columns:      int
     units:        int
     dummies:      int
     pitch_um:     float
     row_pitch_um: float
-    width_um:     float
-    height_um:    float
-
-    @property
-    def area_um2(self) -> float:
-        return round(self.width_um * self.height_um, 6)
 
 
 # ---------------------------------------------------------------- units

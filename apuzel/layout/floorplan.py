@@ -25,17 +25,11 @@ OTA_CHANNEL   = max(router.CHANNEL_MIN, EDGES + len(OTA_NETS) * router.TRACK_PIT
 ARRAY_CHANNEL = max(router.CHANNEL_MIN, EDGES + len(ARRAY_NETS) * router.TRACK_PITCH)   # 9800
 
 
-@dataclass(frozen=True)
-class Floorplan:
-    ota:       prim.Footprint
-    switches:  prim.Footprint
-    array:     array.ArrayFootprint
-    width_um:  float
-    height_um: float
-
-    @property
-    def area_um2(self) -> float:
-        return round(self.width_um * self.height_um, 6)
+@dataclass(frozen=True, kw_only=True)
+class Floorplan(prim.Footprint):
+    ota:      prim.Footprint
+    switches: prim.Footprint
+    array:    array.ArrayFootprint
 
 
 # ---------------------------------------------------------------- floorplan
@@ -44,7 +38,8 @@ def arrange(ota: prim.Footprint, switches: prim.Footprint,
     parts = (ota, switches, capacitors)
     width = sum(prim.nm(part.width_um) for part in parts) + OTA_CHANNEL + ARRAY_CHANNEL
     height = max(prim.nm(part.height_um) for part in parts)
-    return Floorplan(ota, switches, capacitors, prim.um(width), prim.um(height))
+    return Floorplan(width_um=prim.um(width), height_um=prim.um(height),
+                     ota=ota, switches=switches, array=capacitors)
 
 
 def footprint(design: dict) -> Floorplan:

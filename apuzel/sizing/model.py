@@ -70,19 +70,21 @@ def conditions(corner: spec.Corner) -> Conditions:
 
 
 # ---------------------------------------------------------------- capacitors
-def unit_capacitance(design: dict) -> float:
-    unit = ota.entry(filter_cell._table(filter_cell._section(design), "capacitors"), "unit",
-                     "filter unit capacitor")
-    w = ota.positive(unit, "w", "filter unit capacitor")
-    l = ota.positive(unit, "l", "filter unit capacitor")
+def mim(size: dict, owner: str) -> float:
+    w = ota.positive(size, "w", owner)
+    l = ota.positive(size, "l", owner)
     return MIM_DENSITY * (w + MIM_GROW) * (l + MIM_GROW)
+
+
+def unit_capacitance(design: dict) -> float:
+    owner = "filter unit capacitor"
+    return mim(ota.entry(filter_cell._table(filter_cell._section(design), "capacitors"), "unit", owner),
+               owner)
 
 
 def plate(design: dict, key: str) -> float:
-    size = ota.entry(design["ota"]["capacitors"], key, f"OTA capacitor {key!r}")
-    w = ota.positive(size, "w", f"OTA capacitor {key!r}")
-    l = ota.positive(size, "l", f"OTA capacitor {key!r}")
-    return MIM_DENSITY * (w + MIM_GROW) * (l + MIM_GROW)
+    owner = f"OTA capacitor {key!r}"
+    return mim(ota.entry(design["ota"]["capacitors"], key, owner), owner)
 
 
 def capacitors(design: dict) -> dict:
@@ -98,37 +100,27 @@ class Gate:
     parts: tuple    # (channel, flavour, total width, length)
 
 
+def _part(size: dict, owner: str) -> tuple:
+    model = ota.field(size, "model", owner)
+    length = ota.positive(size, "l", owner)
+    flavour = FLAVOURS.get((model, round(length, 6)))
+    if flavour is None:
+        raise ModelError(f"{owner} is {model} at L = {length:g} um, for which the switch tables "
+                         f"hold no resistance")
+    return (*flavour, ota.positive(size, "w", owner) * ota.whole(size, "nf", owner), length)
+
+
 def gate(design: dict, *keys: str) -> Gate:
     switches = filter_cell._table(filter_cell._section(design), "switches")
-    parts = []
-    for key in keys:
-        owner = f"filter switch {key!r}"
-        size = ota.entry(switches, key, owner)
-        model = ota.field(size, "model", owner)
-        length = ota.positive(size, "l", owner)
-        width = ota.positive(size, "w", owner) * ota.whole(size, "nf", owner)
-        flavour = FLAVOURS.get((model, round(length, 6)))
-        if flavour is None:
-            raise ModelError(f"{owner} is {model} at L = {length:g} um, for which the switch tables "
-                             f"hold no resistance")
-        parts.append((*flavour, width, length))
-    return Gate(tuple(parts))
+    return Gate(tuple(_part(ota.entry(switches, key, f"filter switch {key!r}"), f"filter switch {key!r}")
+                      for key in keys))
 
 
 def ota_gate(design: dict, *keys: str) -> Gate:
     devices = design["ota"]["devices"]
-    parts = []
-    for key in keys:
-        owner = f"OTA device group {key!r}"
-        size = ota.entry(devices, key, owner)
-        model = ota.field(size, "model", owner)
-        length = ota.positive(size, "l", owner)
-        flavour = FLAVOURS.get((model, round(length, 6)))
-        if flavour is None:
-            raise ModelError(f"{owner} is {model} at L = {length:g} um, for which the switch tables "
-                             f"hold no resistance")
-        parts.append((*flavour, ota.positive(size, "w", owner) * ota.whole(size, "nf", owner), length))
-    return Gate(tuple(parts))
+    return Gate(tuple(_part(ota.entry(devices, key, f"OTA device group {key!r}"),
+                            f"OTA device group {key!r}")
+                      for key in keys))
 
 
 def conductance(tables: Tables, switch: Gate) -> np.ndarray:
