@@ -21,7 +21,7 @@ TABLES = build/gmid/index.json
 GMID_SOURCES = $(wildcard apuzel/gmid/*.py) apuzel/kit.py
 
 .PHONY: all views tables tables-summary tables-speed predict hand check-prediction schematics \
-        layout signoff check-rings test clean
+        layout mixed sim-mixed signoff check-rings test clean
 
 all: signoff
 
@@ -63,6 +63,23 @@ layout: $(GDS)
 $(GDS) &: $(DESIGN) $(LAYOUT_SOURCES)
 	$(APUZEL) layout
 
+# ---------------------------------------------------------------- mixed view
+# The filter's schematic netlist with the extracted OTA in place of its own.
+# A step run on it takes about 15 minutes a corner, so CI does not make it.
+MIXED         = build/mixed/hpf1.spice
+MIXED_BENCHES = step
+MIXED_CORNERS = ss_hot_rc_high
+
+mixed: $(MIXED)
+
+$(MIXED): build/spice/hpf1.spice build/gds/hpf1_ota.gds
+	signoff extract signoff/hpf1.toml hpf1_ota
+	$(APUZEL) mixed --out $@
+
+sim-mixed: $(MIXED)
+	signoff sim signoff/hpf1.toml $(MIXED_BENCHES) --corner $(MIXED_CORNERS) -D filter=$(MIXED) \
+	    --out build/mixed/signoff
+
 # ---------------------------------------------------------------- checks
 check-rings: build/gds/hpf1_ota.gds
 	$(PYTHON) -m apuzel.checks.guard_ring build/gds/hpf1_ota.gds --cell hpf1_ota
@@ -74,4 +91,4 @@ test: $(TABLES)
 	$(PYTHON) -m pytest -q
 
 clean:
-	rm -rf build/spice build/gds build/signoff
+	rm -rf build/spice build/gds build/signoff build/extracted build/mixed

@@ -25,6 +25,13 @@ def layout(args) -> int:
     return 0
 
 
+def mixed(args) -> int:
+    from apuzel.sim import netlist
+
+    netlist.substitute(Path(args.filter), Path(args.ota), Path(args.out))
+    return 0
+
+
 def tables(args) -> int:
     from apuzel.gmid import build
 
@@ -95,6 +102,12 @@ def main(argv=None) -> int:
     step = steps.add_parser("layout", help="draw the layouts")
     step.add_argument("--gds", default="build/gds")
     step.set_defaults(run=layout)
+
+    step = steps.add_parser("mixed", help="write the filter's netlist with the extracted OTA")
+    step.add_argument("--filter", default="build/spice/hpf1.spice")
+    step.add_argument("--ota", default="build/extracted/hpf1_ota.spice")
+    step.add_argument("--out", default="build/mixed/hpf1.spice")
+    step.set_defaults(run=mixed)
 
     step = steps.add_parser("predict", help="print the model's figures at every corner")
     step.add_argument("--tables", default="build/gmid")

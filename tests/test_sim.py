@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from apuzel import design, spec
+from apuzel import cli, design, spec
 from apuzel.sim import bench, loop, netlist, step
 from test_gmid import _raw as raw_file
 
@@ -120,6 +120,43 @@ def test_edited_copy_keeps_parameters_and_globals_only_when_held(tmp_path):
     assert ".global" not in plain
 
 
+# ---------------------------------------------------------------- mixed view
+def test_mixed_view_takes_the_ota_from_the_other_netlist(tmp_path):
+    source = fixture(tmp_path, ota="ideal_ota.spice")
+    netlist.substitute(source, CASES / "filter_ota.spice", tmp_path / "mixed.spice")
+    mixed = netlist.read(tmp_path / "mixed.spice")
+    before = netlist.read(source)
+    other = netlist.read(CASES / "filter_ota.spice")
+    assert [e.text() for e in mixed[netlist.OTA].elements] == [e.text() for e in other[netlist.OTA].elements]
+    assert [e.text() for e in mixed[netlist.FILTER].elements] == [e.text() for e in before[netlist.FILTER].elements]
+    assert ".param fixture_ci = 8p" in (tmp_path / "mixed.spice").read_text().replace("   ", " ").replace("  ", " ")
+
+
+def test_mixed_view_with_other_ports_fails(tmp_path):
+    text = (CASES / "filter_ota.spice").read_text()
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(text.replace(".subckt hpf1_ota inp inn outp outn", ".subckt hpf1_ota inn inp outp outn"))
+    with pytest.raises(netlist.NetlistError, match="has the ports inn inp"):
+        netlist.substitute(fixture(tmp_path), swapped, tmp_path / "mixed.spice")
+    assert not (tmp_path / "mixed.spice").exists()
+
+
+def test_mixed_view_without_the_ota_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="holds no .subckt hpf1_ota"):
+        netlist.substitute(CASES / "ideal_filter.spice", CASES / "filter_ota.spice", tmp_path / "mixed.spice")
+    with pytest.raises(netlist.NetlistError, match="holds no .subckt hpf1_ota"):
+        netlist.substitute(fixture(tmp_path), CASES / "ideal_filter.spice", tmp_path / "mixed.spice")
+
+
+def test_mixed_view_from_a_garbled_or_missing_netlist_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text((CASES / "filter_ota.spice").read_text().replace(".ends", "*"))
+    with pytest.raises(netlist.NetlistError, match="has no .ends"):
+        netlist.substitute(fixture(tmp_path), garbled, tmp_path / "mixed.spice")
+    assert cli.main(["mixed", "--filter", str(fixture(tmp_path)), "--ota", str(tmp_path / "none.spice"),
+                     "--out", str(tmp_path / "mixed.spice")]) == 1
+
+
 # ---------------------------------------------------------------- conditions
 ENVIRONMENT = {
     "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_FS": "28570000.0",
@@ -140,6 +177,16 @@ def test_conditions_from_signoff(tmp_path):
     conditions = bench.from_environment(environment(tmp_path))
     assert conditions.half == pytest.approx(17.5e-9, rel=1e-3)
     assert conditions.cload == 5e-13
+
+
+def test_conditions_of_a_corner_name_absolute_paths_from_a_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    conditions = bench.for_corner("ss_hot", Path("cells.spice"), Path("runs/ss_hot"), ROOT / spec.LIMITS)
+    assert conditions.header == tmp_path / "runs" / "ss_hot" / "header.spice"
+    assert conditions.netlist == tmp_path / "cells.spice"
+    assert conditions.folder.is_absolute() and conditions.header.is_file()
+    assert ".temp 125" in conditions.header.read_text()
 
 
 @pytest.mark.parametrize("changes, message", [

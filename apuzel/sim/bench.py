@@ -97,7 +97,9 @@ def from_environment(environment=os.environ) -> Conditions:
 def for_corner(name: str, netlist_path: Path, folder: Path, limits: Path = spec.LIMITS) -> Conditions:
     """Conditions of one corner of the limits file, with a header like signoff's."""
     corner = spec.load(limits).corner(name)
-    folder = Path(folder)
+
+    # ngspice runs inside the folder, so every path that a deck names is absolute
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text("\n".join([
@@ -109,7 +111,7 @@ def for_corner(name: str, netlist_path: Path, folder: Path, limits: Path = spec.
     ]) + "\n")
     params = corner.params
     return Conditions(name, corner.vdd, corner.temp, params["fs"], params["vref"], params["cload"],
-                      header, Path(netlist_path), folder)
+                      header, Path(netlist_path).resolve(), folder)
 
 
 # ---------------------------------------------------------------- operating values

@@ -144,6 +144,23 @@ def text(subckts: Netlist) -> str:
     return "\n".join(lines)
 
 
+# ---------------------------------------------------------------- mixed view
+def substitute(source: Path, replacement: Path, target: Path, cell: str = OTA) -> None:
+    """The netlist of source with the subcircuit cell taken from replacement."""
+    subckts = read(source)
+    others = read(replacement)
+    for path, found in ((source, subckts), (replacement, others)):
+        if cell not in found:
+            raise NetlistError(f"{path} holds no .subckt {cell}")
+    if subckts[cell].ports != others[cell].ports:
+        raise NetlistError(f".subckt {cell} of {replacement} has the ports {' '.join(others[cell].ports)}, "
+                           f"not {' '.join(subckts[cell].ports)}")
+    subckts[cell] = others[cell]
+    lines = [f"* {Path(source).name} with {cell} from {Path(replacement).name}, written by apuzel mixed"]
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    Path(target).write_text("\n".join(lines) + "\n\n" + text(subckts))
+
+
 # ---------------------------------------------------------------- held nets
 def held_nets(subckts: dict) -> dict:
     """Net names of the floating nodes, in a hierarchical or a flat netlist."""
