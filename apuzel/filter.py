@@ -83,40 +83,40 @@ class Settings:
 # name, size key, drain, gate, source, body, sheet group
 SWITCH_TABLE = (
     # p half plates
-    ("MNVCMI_P",  "plate",    "topp", "ck1",   "vcmi", "vss", "p_plate"),
-    ("MNSUM_P",   "plate",    "topp", "ck2",   "sumn", "vss", "p_plate"),
+    ("MNVCMI_P",  "plate_vcmi", "topp", "ck1",   "vcmi", "vss", "p_plate"),
+    ("MNSUM_P",   "plate_sum",  "topp", "ck2",   "sumn", "vss", "p_plate"),
 
     # p half input and references
-    ("MNIN_P",    "input_n",  "csp",  "ck1d",  "inp",  "vss", "p_input"),
-    ("MPIN_P",    "input_p",  "csp",  "ck1db", "inp",  "vdd", "p_input"),
-    ("MNREFP_P",  "ref_n",    "csp",  "ck2p",  "refp", "vss", "p_reference"),
-    ("MPREFP_P",  "ref_p",    "csp",  "ck2pb", "refp", "vdd", "p_reference"),
-    ("MNREFN_P",  "ref_n",    "csp",  "ck2n",  "refn", "vss", "p_reference"),
-    ("MPREFN_P",  "ref_p",    "csp",  "ck2nb", "refn", "vdd", "p_reference"),
+    ("MNIN_P",    "input_n",    "csp",  "ck1d",  "inp",  "vss", "p_input"),
+    ("MPIN_P",    "input_p",    "csp",  "ck1db", "inp",  "vdd", "p_input"),
+    ("MNREFP_P",  "ref_n",      "csp",  "ck2p",  "refp", "vss", "p_reference"),
+    ("MPREFP_P",  "ref_p",      "csp",  "ck2pb", "refp", "vdd", "p_reference"),
+    ("MNREFN_P",  "ref_n",      "csp",  "ck2n",  "refn", "vss", "p_reference"),
+    ("MPREFN_P",  "ref_p",      "csp",  "ck2nb", "refn", "vdd", "p_reference"),
 
     # p half Cr, sampling the opposite output
-    ("MNCROSS_P", "cross_n",  "crp",  "ck1d",  "outn", "vss", "p_cross"),
-    ("MPCROSS_P", "cross_p",  "crp",  "ck1db", "outn", "vdd", "p_cross"),
-    ("MNCM_P",    "common_n", "crp",  "ck2d",  "vcm",  "vss", "p_common"),
-    ("MPCM_P",    "common_p", "crp",  "ck2db", "vcm",  "vdd", "p_common"),
+    ("MNCROSS_P", "cross_n",    "crp",  "ck1d",  "outn", "vss", "p_cross"),
+    ("MPCROSS_P", "cross_p",    "crp",  "ck1db", "outn", "vdd", "p_cross"),
+    ("MNCM_P",    "common_n",   "crp",  "ck2d",  "vcm",  "vss", "p_common"),
+    ("MPCM_P",    "common_p",   "crp",  "ck2db", "vcm",  "vdd", "p_common"),
 
     # n half plates
-    ("MNVCMI_N",  "plate",    "topn", "ck1",   "vcmi", "vss", "n_plate"),
-    ("MNSUM_N",   "plate",    "topn", "ck2",   "sump", "vss", "n_plate"),
+    ("MNVCMI_N",  "plate_vcmi", "topn", "ck1",   "vcmi", "vss", "n_plate"),
+    ("MNSUM_N",   "plate_sum",  "topn", "ck2",   "sump", "vss", "n_plate"),
 
     # n half input and references, the decision gates swapped
-    ("MNIN_N",    "input_n",  "csn",  "ck1d",  "inn",  "vss", "n_input"),
-    ("MPIN_N",    "input_p",  "csn",  "ck1db", "inn",  "vdd", "n_input"),
-    ("MNREFN_N",  "ref_n",    "csn",  "ck2p",  "refn", "vss", "n_reference"),
-    ("MPREFN_N",  "ref_p",    "csn",  "ck2pb", "refn", "vdd", "n_reference"),
-    ("MNREFP_N",  "ref_n",    "csn",  "ck2n",  "refp", "vss", "n_reference"),
-    ("MPREFP_N",  "ref_p",    "csn",  "ck2nb", "refp", "vdd", "n_reference"),
+    ("MNIN_N",    "input_n",    "csn",  "ck1d",  "inn",  "vss", "n_input"),
+    ("MPIN_N",    "input_p",    "csn",  "ck1db", "inn",  "vdd", "n_input"),
+    ("MNREFN_N",  "ref_n",      "csn",  "ck2p",  "refn", "vss", "n_reference"),
+    ("MPREFN_N",  "ref_p",      "csn",  "ck2pb", "refn", "vdd", "n_reference"),
+    ("MNREFP_N",  "ref_n",      "csn",  "ck2n",  "refp", "vss", "n_reference"),
+    ("MPREFP_N",  "ref_p",      "csn",  "ck2nb", "refp", "vdd", "n_reference"),
 
     # n half Cr, sampling the opposite output
-    ("MNCROSS_N", "cross_n",  "crn",  "ck1d",  "outp", "vss", "n_cross"),
-    ("MPCROSS_N", "cross_p",  "crn",  "ck1db", "outp", "vdd", "n_cross"),
-    ("MNCM_N",    "common_n", "crn",  "ck2d",  "vcm",  "vss", "n_common"),
-    ("MPCM_N",    "common_p", "crn",  "ck2db", "vcm",  "vdd", "n_common"),
+    ("MNCROSS_N", "cross_n",    "crn",  "ck1d",  "outp", "vss", "n_cross"),
+    ("MPCROSS_N", "cross_p",    "crn",  "ck1db", "outp", "vdd", "n_cross"),
+    ("MNCM_N",    "common_n",   "crn",  "ck2d",  "vcm",  "vss", "n_common"),
+    ("MPCM_N",    "common_p",   "crn",  "ck2db", "vcm",  "vdd", "n_common"),
 )
 
 # name prefix, unit count key, top plate, bottom plate, sheet group

@@ -579,4 +579,10 @@ cover.
      - The noise bench's study of Cs from 3.25 to 11.4 pF with cap_mim_m3_1
        ("hpf1 noise", section 6). The front of both stacks comes with the
        sizer.
+   * - rc_high
+     - At ss, 125 C and high MIM capacitors the transfer left 0.104 %, and
+       0.136 % with the extracted OTA.
+     - high
+     - The summing-node plate switch is 150 um, and the crossing is a corner.
+     - Settling at ss_hot_rc_high, and ``make sim-mixed``.
 

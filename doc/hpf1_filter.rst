@@ -131,7 +131,7 @@ tables at ss and -40 C.
    * - plate to OTA
      - topp to sumn
      - ck2
-     - nfet_01v8, 50 by 0.15
+     - nfet_01v8, 150 by 0.15
    * - input
      - csp to inp
      - ck1d
@@ -524,10 +524,14 @@ them. The bench prints the following figures.
 5 Results
 =========
 
-The figures of ``signoff run signoff/hpf1.toml`` on 2026-12-23 on the
-schematic netlist, with the sizing of ``design/hpf1.yaml`` after the repairs
-of sections 6 and 7, are given in the following table for tt, ss_hot and
-ff_hot, with the worst of all eleven corners last.
+The figures of ``signoff run signoff/hpf1.toml`` on 2026-12-24 on the
+schematic netlist, with the sizing of ``design/hpf1.yaml``, are given in the
+following table for tt, ss_hot and ff_hot, with the worst of all thirteen
+corners last. These are the eleven corners of the specification and two
+crossings of ``signoff/hpf1.toml`` at 125 C, ss_hot_rc_high with the kit's
+resistors and MIM capacitors at their high corner and ff_hot_rc_low with
+both at their low corner. cap_mim_m3_1 has 2.23 fF/um2 at the high corner
+against 2.00 at the typical one.
 
 .. list-table::
    :header-rows: 1
@@ -539,45 +543,45 @@ ff_hot, with the worst of all eleven corners last.
      - ff_hot
      - Worst
    * - loop unity frequency, phase 1 (MHz)
-     - 246.5
-     - 233.4
-     - 203.8
-     - 203.8 at ff_hot
+     - 244.9
+     - 231.6
+     - 202.5
+     - 202.5 at ff_hot
    * - loop unity frequency, phase 2 (MHz)
-     - 335.8
-     - 386.3
-     - 266.5
-     - 264.6 at sf_hot
+     - 232.4
+     - 211.1
+     - 181.7
+     - 181.7 at ff_hot
    * - phase margin, phase 1 (deg)
-     - 107.6
-     - 110.4
-     - 107.3
-     - 103.6 at ff_cold
+     - 107.5
+     - 110.3
+     - 107.2
+     - 103.7 at ff_cold
    * - phase margin, phase 2 (deg)
-     - 118.8
-     - 118.9
-     - 120.3
-     - 113.8 at ss_cold
+     - 105.5
+     - 109.4
+     - 103.8
+     - 101.6 at ff_cold
    * - OTA GBW with the phase 2 load (MHz)
-     - 1077
-     - 969
-     - 893
-     - 893 at ff_hot
+     - 889
+     - 786
+     - 710
+     - 710 at ff_hot
    * - slew (V/us)
-     - 207.9
-     - 209.9
-     - 206.3
-     - 201.3 at fs_cold
+     - 205.7
+     - 212.1
+     - 208.4
+     - 191.1 at ss_hot_rc_high
    * - settling, short run (%)
-     - 0.026
-     - 0.029
-     - 0.021
-     - 0.068 at sf_cold
+     - 0.030
+     - 0.011
+     - 0.007
+     - 0.069 at sf_cold
    * - settling, transfer phase alone (%)
-     - 0.008
-     - 0.023
-     - 0.014
-     - 0.023 at ss_hot
+     - 0.012
+     - 0.010
+     - 0.005
+     - 0.022 at sf_cold
    * - supply current (mA)
      - 9.13
      - 9.34
@@ -585,51 +589,52 @@ ff_hot, with the worst of all eleven corners last.
      - 9.38 at sf_hot
    * - output common mode before the steps (mV from vcm)
      - 2.1
-     - 2.2
-     - 6.7
+     - 2.3
+     - 7.2
      - 8.6 at fs_cold
    * - A0 at the held end of the coef record (dB)
      - 63.25
-     - 61.70
-     - 59.45
-     - 59.45 at ff_hot
+     - 61.71
+     - 59.46
+     - 59.46 at ff_hot
    * - input gain gx
-     - 0.49820
-     - 0.49785
-     - 0.49743
-     - 0.49743 at ff_hot
+     - 0.49821
+     - 0.49794
+     - 0.49748
+     - 0.49742 at ff_hot_rc_low
    * - decision gain gy
-     - 0.49861
-     - 0.49817
-     - 0.49774
-     - 0.49774 at ff_hot
+     - 0.49862
+     - 0.49825
+     - 0.49778
+     - 0.49774 at ff_hot_rc_low
    * - pole p at the specified clock
-     - 0.996526
-     - 0.994935
-     - 0.993731
-     - 0.993731 at ff_hot
+     - 0.996661
+     - 0.995305
+     - 0.993939
+     - 0.993870 at ff_hot_rc_low
    * - carry k (mV)
-     - -0.153
-     - -0.142
-     - -0.101
-     - -0.222 at ss_cold
+     - -0.724
+     - -0.698
+     - -0.507
+     - -1.026 at ss_cold
 
 The rows dc_gain (at least 50 dB), loop_ugf (at least 143 MHz), phase_margin
 (at least 55 degrees), slew (at least 57 V/us) and settling (at most 0.1 %)
-are met on the schematic at every corner, settling with 32 % to spare at
-sf_cold. The worst transfer is the full-scale one at every corner but sf_hot.
-The row noise (at most 250 uV) is missed at tt and the hot corners, as "hpf1
-noise", section 5, gives. The supply current is about 23 times the stretch
-row of 400 uA. The A0 of the coef bench and the loop bench's A0, read in its
-own run from the loop gain over the feedback network, agree within 0.001 dB
-at every corner.
+are met on the schematic at every corner, settling with 31 % to spare at
+sf_cold. The worst transfer is the full-scale one at every corner but
+ss_hot, ff_hot and fs_hot, where it is transfer 4. The row noise (at most
+250 uV) is missed at tt, the hot corners and both crossings, up to 319.4 uV
+at ff_hot_rc_low, as "hpf1 noise", section 5, explains for the eleven
+corners. The supply current is about 23 times the stretch row of 400 uA. The
+A0 of the coef bench and the loop bench's A0, read in its own run from the
+loop gain over the feedback network, agree within 0.001 dB at every corner.
 
 The row gain_coefficient (0.485 to 0.505) holds over its 30 mismatch
 samples at tt, and the row pole_match (-0.001 to 0.001) at tt, as the
-following table gives. Each gain spreads over the samples by 5.3e-5 in
-standard deviation, near the 6.4e-5 that the kit's MIM mismatch of 4.7e-3 um
-over the square root of a unit's area gives for 5 units of Cs against 10 of
-Ci.
+following table gives. Each gain spreads over the samples by 5.3e-5 to
+5.4e-5 in standard deviation, near the 6.4e-5 that the kit's MIM mismatch of
+4.7e-3 um over the square root of a unit's area gives for 5 units of Cs
+against 10 of Ci.
 
 .. list-table::
    :header-rows: 1
@@ -638,27 +643,27 @@ Ci.
    * - Figure
      - Value
    * - gx over the 30 samples
-     - 0.49809 to 0.49829
+     - 0.49810 to 0.49830
    * - gy over the 30 samples
-     - 0.49850 to 0.49870
+     - 0.49851 to 0.49870
    * - A0 over the 30 samples (dB)
      - 63.03 to 63.46
    * - pole bench at tt, fitted p
-     - 0.996125
+     - 0.996223
    * - thesis pole for the A0 of 63.25 dB
-     - 0.996911
+     - 0.996912
    * - pole.error
-     - -7.86e-4
+     - -6.90e-4
    * - pole bench gx, gy and k
-     - 0.49849, 0.49882 and -150 uV
+     - 0.49850, 0.49883 and -721 uV
    * - qh_fit, with b = 0.5, r = 2 and qh = qs = 0 from the netlist
-     - 0.574
+     - 0.504
 
 The input gain lies 4e-4 under the decision gain at the specified clock and
 3.4e-4 under it with long phases, where settling does not enter. The charge
 balance gives b A0/(A0 + 1 + r + b + q) = 0.4987 at tt with q = 0.3,
-against gy = 0.4986. The pole row holds with 21 % to spare. Its error is
-about twice what the input pair alone would give, as section 7 explains.
+against gy = 0.4986. The pole row holds with 31 % to spare. Its error is
+about 1.6 times what the input pair alone would give, as section 7 explains.
 
 The margin exceeds 90 degrees, and the unity frequencies lie above the OTA's
 own loop row, because the resistance of the plate and cross switches in
@@ -668,6 +673,101 @@ ten times wider gave 128.6 and 163.2 MHz and 86.7 and 86.9 degrees in phases
 1 and 2, where the wider switches' junctions also add to the loads. The loop
 row therefore rests on the switch resistance as drawn, and a sizer that
 widens the switches must keep it.
+
+5.1 Crossings
+-------------
+
+The plan's crossings at 1.8 V set the kit's resistors and MIM capacitors
+against the transistors, high against ss and low against ff. Two of them
+are corners of ``signoff/hpf1.toml`` and appear in the table above. The
+other two were run once outside CI, with ``signoff sim`` on the loop, step,
+coef and noise benches from a configuration that adds them to
+``signoff/hpf1.toml``, on 2026-12-24. They meet every row that they judge,
+as the following table gives, and stay out of the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ss_cold_rc_high
+     - ff_cold_rc_low
+   * - A0 (dB)
+     - 65.39
+     - 63.17
+   * - loop unity frequency (MHz)
+     - 313.2
+     - 267.8
+   * - phase margin (deg)
+     - 114.9
+     - 100.0
+   * - slew (V/us)
+     - 181.7
+     - 226.6
+   * - settling (%)
+     - 0.064
+     - 0.036
+   * - noise (uV rms)
+     - 229.3
+     - 235.5
+
+5.2 With the extracted OTA
+--------------------------
+
+``make sim-mixed`` runs benches on the filter's schematic netlist with the
+extracted ``hpf1_ota`` in place of its schematic, which adds the OTA's
+junctions and wiring. The step bench's figures of such runs on 2026-12-24,
+at the corners where the schematic binds, are given in the following table.
+The run at ss_cold_rc_high came from the configuration of section 5.1. The
+pole bench at tt, run by ``make sim-mixed MIXED_BENCHES=pole
+MIXED_CORNERS=tt`` in 4 min 1 s, read pole.error = -9.53e-4 with
+qh_fit = 0.695, inside the row by 4.7e-5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - sf_cold
+     - ss_cold
+     - ss_cold_rc_high
+     - ss_hot_rc_high
+   * - settling, short run (%)
+     - 0.019
+     - 0.055
+     - stopped
+     - stopped
+     - 0.058
+   * - settling, transfer phase alone (%)
+     - 0.014
+     - 0.024
+     - stopped
+     - stopped
+     - 0.031
+   * - slew (V/us)
+     - 193.3
+     - 194.3
+     - stopped
+     - stopped
+     - 178.2
+   * - output common mode before the steps (mV from vcm)
+     - 6.4
+     - 9.6
+     - 12.4
+     - 11.6
+     - 1.0
+
+The settling row holds where the bench runs through. At ss_cold and at the
+crossing ss_cold_rc_high, with the MIM capacitors high at -40 C, the output
+common mode ends phase 2 of the cycle before the steps more than 10 mV from
+vcm, so the bench stops there without a figure. The same stop comes with
+the plate switch to the summing node at 50 um, 12.3 mV at ss_cold. A probe
+on a copy of the tree with that limit raised to 30 mV read 0.045 % at
+ss_cold and 0.044 % at ss_cold_rc_high, so the common mode, not the
+differential transfer, stops these runs. The extracted OTA slows the common
+mode's recovery after the full-scale transfer, which ends 1.4 mV from vcm at
+tt on the schematic and 6.4 mV with the extracted OTA.
 
 6 Settling
 ==========
@@ -1047,12 +1147,40 @@ the sign-off run of section 5 reads -7.86e-4 for the chosen sizing.
 
 Narrow plate switches settle better in the cold, where the summing node
 carries less of their capacitance, and fail at ss_hot, where their
-resistance in series with Cs and Cr sets the transfer. The chosen sizing
-leaves 0.029 % at ss_hot, against 0.064 % with 40 um and 0.119 % with 30 um
-at the older edges, so that it stays clear of that steep rise. Slower edges
-cost settling at sf_cold.
-The chosen sizing also raises the loop's lowest unity frequency from 181.1
-to 203.8 MHz at ff_hot.
+resistance in series with Cs and Cr sets the transfer. Slower edges cost
+settling at sf_cold. The plate switch to vcmi keeps the 50 um of the row
+marked chosen, and the clock keeps its edges of 0.5 ns.
+
+7.3 Plate switch to the summing node
+------------------------------------
+
+The two plate switches of a half have widths of their own. The switch to
+vcmi opens at the end of phase 1, and the charge that it leaves on the top
+plates follows the output, so its width sets the pole error of section 7.1.
+The switch to the summing node carries the charge of Cs and Cr in phase 2,
+in series with about 20 pF, and what it leaves when it opens goes into k.
+Its resistance sets the transfer at ss and 125 C, most of all with the MIM
+capacitors at the kit's high corner, 11.5 % above typical, which the corner
+ss_hot_rc_high holds. It is 150 um wide, three times the switch to vcmi. The
+following table gives what that width sets, from the sign-off run of
+section 5 and, for the filter with the extracted OTA, from section 5.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - settling at ss_hot_rc_high, schematic (%)
+     - 0.033
+   * - settling at ss_hot_rc_high, extracted OTA (%)
+     - 0.058
+   * - pole.error at tt
+     - -6.90e-4
+   * - carry k at tt and at its worst corner, ss_cold (mV)
+     - -0.72 and -1.03
+   * - loop unity frequency, phase 2, at its worst corner, ff_hot (MHz)
+     - 181.7
 
 8 Checks
 ========
@@ -1113,8 +1241,10 @@ written for, whatever the design file holds.
      - the hold, common-mode, loop, slew, settling, supply and sign checks
        just either side of their limits, in both orders where a worst is
        taken, and on garbled data, the settling figure just past 0.1 %, the
-       levels and steps that the transfers cover, and the netlist edits on a
-       hierarchical and a flat netlist
+       levels and steps that the transfers cover, the netlist edits on a
+       hierarchical and a flat netlist, and the mixed view's OTA taken from
+       another netlist, refused with other ports, without the OTA or from a
+       garbled or missing file
 
 The tests of the coef and pole benches are listed in the following table.
 
@@ -1202,22 +1332,32 @@ sizing before the pole repair, whose clock edges were faster. About 3 to 4 s
 of each ngspice run is the loading of the kit's models, which the step bench
 pays four times. The same runs took up to 1.7 times as long at other times
 of the day on this machine, so these figures compare benches and are no
-budget. A sign-off run makes 11 runs each of the loop and step benches, 41
+budget. A sign-off run makes 13 runs each of the loop and step benches, 43
 of the coef bench with its 30 samples, and one of the pole bench, which
 average about 26 s a run at these times, over the 20 s of "Apuzel
 architecture", section 6.
 
+The step bench on the filter with the extracted OTA of section 5.2 is far
+slower. ``make sim-mixed`` ran it at four corners, four runs at a time, in
+16 min 15 s on 2026-12-24, while a sign-off run took three more of the
+eight cores. Its OTA holds 603 device lines and 263
+capacitors, against 39 device lines in the schematic's ``hpf1_ota``.
+
 10 Open points
 ==============
 
-No figure of the filter is taken on an extracted netlist yet, since the
-filter has no layout. The noise row is out of reach for the present OTA,
-switches and cload ("hpf1 noise", section 8). The pole row holds at tt with
-21 % to spare on the schematic, and the summing node's wiring will take some
-of it. The output common mode ends phase 1 up to 16.4 mV from vcm at the hot
+The filter has no layout, so its figures come from the schematic netlist,
+and those of section 5.2 from the schematic with the extracted OTA. The
+noise row is out of reach for the present OTA, switches and cload ("hpf1
+noise", section 8). The pole row holds at tt with 31 % to spare on the
+schematic, but with the extracted OTA it reads -9.53e-4, which leaves 4.7e-5
+for the filter's own layout. With the extracted OTA the step bench stops at
+ss_cold and ss_cold_rc_high on its common-mode check, as section 5.2 gives.
+The output common mode ends phase 1 up to 17.8 mV from vcm at the hot
 corners, because the CMFB refreshes in that phase, and the step bench prints
 it without judging it. The benches average over the 20 s a run of the time
 budget, so the time of ``.ci/run`` on two cores is the figure to watch as
-benches are added. The carry k of up to 0.22 mV is a decision term of the
-filter that the behavioural model of the modulator, not built yet, will have
-to carry.
+benches are added, and the extracted OTA alone makes a step run about 15
+times slower (section 9). The carry k of up to 1.03 mV is a decision term of
+the filter that the behavioural model of the modulator, not built yet, will
+have to carry.

@@ -261,8 +261,8 @@ which ``make check-prediction`` runs, simulates both designs on the
 schematic netlist at tt and at each compared figure's worst predicted
 corner. The deck ``benches/ota_devices.sp`` gives the pair's gm, the loop
 bench the GBW and the step bench the slew. A figure is within when the
-prediction lies within 20 % of the simulation. The run of 2026-12-23 on six
-parallel runs took 107 s and gave the figures of the following table.
+prediction lies within 20 % of the simulation. The run of 2026-12-24 on six
+parallel runs took 133 s and gave the figures of the following table.
 
 .. list-table::
    :header-rows: 1
@@ -280,84 +280,85 @@ parallel runs took 107 s and gave the figures of the following table.
      - tt
      - 46.35
      - 44.91
-     - 1155
-     - 1077
-     - 246.0
-     - 207.9
+     - 922.2
+     - 889.1
+     - 245.5
+     - 205.7
    * - hpf1
      - ss_hot
      - 38.69
      - 38.05
-     - 1049
-     - 969.1
-     - 246.8
-     - 209.9
+     - 818.1
+     - 786.4
+     - 246.3
+     - 212.1
    * - hpf1
      - sf_hot
      - 38.89
      - 38.19
-     - 948.2
-     - 893.5
-     - 246.6
-     - 212.9
+     - 754.9
+     - 732.2
+     - 246.1
+     - 213.3
    * - hpf1
      - ff_cold
      - 54.74
      - 52.44
-     - 1223
-     - 1148
-     - 245.4
-     - 202.4
+     - 1025
+     - 984.1
+     - 245.0
+     - 199.2
    * - hand
      - tt
      - 6.213
      - 6.049
-     - 245.0
-     - 239.2
-     - 86.94
-     - 79.25
+     - 240.0
+     - 233.8
+     - 86.80
+     - 79.47
    * - hand
      - ss_hot
      - 5.203
      - 5.126
-     - 211.0
-     - 208.1
-     - 87.15
-     - 78.81
+     - 204.6
+     - 201.4
+     - 87.02
+     - 79.86
    * - hand
      - sf_hot
      - 5.242
      - 5.149
-     - 204.6
-     - 199.4
-     - 87.11
-     - 78.81
+     - 200.6
+     - 195.3
+     - 86.97
+     - 79.66
    * - hand
      - ff_cold
      - 7.373
      - 7.056
-     - 281.7
-     - 269.7
-     - 86.81
-     - 79.10
+     - 277.9
+     - 265.6
+     - 86.67
+     - 79.24
 
 The worst predicted corner of both designs is ss_hot for gm, sf_hot for
 GBW and ff_cold for slew. 23 of the 24 compared figures lie within 20 %.
-The slew of ``design/hpf1.yaml`` at ff_cold is predicted 21.2 % high and
+The slew of ``design/hpf1.yaml`` at ff_cold is predicted 23.0 % high and
 misses. It stands as a listed miss of ``tests/test_prediction.py`` and
 section 8 gives its cause. Every prediction of the table lies above its
-simulation, gm by 1.5 to 4.5 %, GBW by 1.4 to 8.2 % and slew by 9.7 to
-21.2 %.
+simulation, gm by 1.5 to 4.5 %, GBW by 1.6 to 4.6 % and slew by 9.0 to
+23.0 %.
 
 6 Hand design on the benches
 ============================
 
 The hand design was signed off on its schematic netlist with
 ``signoff run signoff/hpf1.toml --only spec`` on a copy of the tree whose
-``design/hpf1.yaml`` was ``design/hpf1_hand.yaml``, on 2026-12-23 in 134 s.
-The following table gives its figures at tt and at the worst corner beside
-the model's schematic view. The gain coefficient was simulated on 30
-mismatch samples at tt only, so its worst entry is the least of the 60
+``design/hpf1.yaml`` was ``design/hpf1_hand.yaml``, on 2026-12-24 in 672 s
+on two cores. The following table gives its figures at tt and at the worst
+of the eleven corners of the specification beside the model's schematic
+view, which covers those corners alone. The gain coefficient was simulated
+on 30 mismatch samples at tt only, so its worst entry is the least of the 60
 fitted gains, and the model has no mismatch. The area is the model's
 footprint, since the filter has no layout to measure.
 
@@ -374,65 +375,65 @@ footprint, since the filter has no layout to measure.
      - Met
    * - dc_gain (dB)
      - at least 50
-     - 62.44
-     - 58.72 ff_hot
+     - 62.45
+     - 58.73 ff_hot
      - 62.44
      - 59.87 ff_hot
      - yes
    * - loop_ugf (MHz)
      - at least 143
-     - 63.74
-     - 52.27 ff_hot
-     - 65.8
-     - 55.4 sf_hot
+     - 61.79
+     - 50.64 ff_hot
+     - 63.8
+     - 53.8 sf_hot
      - no
    * - phase_margin (deg)
      - at least 55
-     - 98.75
-     - 96.53 ff_cold
-     - 101.0
-     - 98.8 ff_cold
+     - 96.50
+     - 94.92 ff_cold
+     - 96.9
+     - 95.4 ff_cold
      - yes
    * - slew (V/us)
      - at least 57
-     - 79.25
-     - 77.09 ff_hot
-     - 86.9
-     - 86.8 ff_cold
+     - 79.47
+     - 78.36 ff_hot
+     - 86.8
+     - 86.7 ff_cold
      - yes
    * - settling (%)
      - at most 0.1
-     - 6.46
-     - 12.35 fs_hot
-     - 5.89
-     - 8.23 ss_hot
+     - 6.04
+     - 11.71 fs_hot
+     - 5.33
+     - 7.42 ss_hot
      - no
    * - noise (uV rms)
      - at most 250
-     - 410.9
-     - 475.0 ss_hot
-     - 401.3
-     - 459.3 sf_hot
+     - 414.8
+     - 480.1 ss_hot
+     - 407.2
+     - 467.0 ff_hot
      - no
    * - supply_current (uA)
      - at most 400
      - 1427
-     - 1462 sf_hot
+     - 1461 sf_hot
      - 1454
      - 1488 fs_hot
      - no
    * - gain_coefficient
      - 0.485 to 0.505
-     - 0.4836 to 0.4926
-     - 0.4836 sample 14
-     - 0.49864
-     - 0.49883 ss_cold
-     - no
+     - 0.4853 to 0.4939
+     - 0.4853 sample 14
+     - 0.49863
+     - 0.49882 ss_cold
+     - yes
    * - pole_match
      - -0.001 to 0.001
-     - -6.8e-5
+     - 1.39e-4
      - tt only
-     - -1.84e-4
+     - -2.21e-4
      - tt only
      - yes
    * - area (um2)
@@ -443,16 +444,18 @@ footprint, since the filter has no layout to measure.
      - 77438
      - no
 
-The OTA's own rows of the same run, on the bench ``benches/ota_op.sp``,
-met every limit but ota_loop_ugf, which read 26.6 to 38.1 MHz against
-143 MHz. That bench drives the OTA into a fixed network with Cs of 4 pF,
-not the hand design's 1.62 pF.
+The two crossings of ``signoff/hpf1.toml`` read worse still, loop_ugf
+48.20 MHz and settling 13.92 % at ss_hot_rc_high and noise 496.0 uV at
+ff_hot_rc_low. The OTA's own rows of the same run, on the bench
+``benches/ota_op.sp``, met every limit but ota_loop_ugf, which read 26.6 to
+38.1 MHz against 143 MHz. That bench drives the OTA into a fixed network
+with Cs of 4 pF, not the hand design's 1.62 pF.
 
 7 Where the hand method misses
 ==============================
 
-The rows that the hand method misses or oversizes are given with their
-causes in the following table.
+The rows that the hand method misses, meets at their edge or oversizes are
+given with their causes in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -465,7 +468,7 @@ causes in the following table.
      - missed
      - The rule sets the OTA's GBW, and the row holds the loop. The
        feedback factor in phase 2 is about 1/(1 + b + r), so the loop
-       reaches 63.7 MHz at tt from a GBW of 239 MHz. At that ratio,
+       reaches 61.8 MHz at tt from a GBW of 234 MHz. At that ratio,
        143 MHz in the loop needs about 540 MHz of GBW
    * - settling
      - missed
@@ -478,11 +481,11 @@ causes in the following table.
        phases give 20 kT/Cs at the differential input, 260 uV at 125 C
        with two units, before the OTA's 25 s2 + 8 s1
    * - gain_coefficient
-     - missed
-     - The method has no rule for it. The fitted gains lie 1.2 to 3.0 %
+     - met at its edge
+     - The method has no rule for it. The fitted gains lie 0.9 to 2.7 %
        under the model's 0.4986, which has neither mismatch nor the
-       settling error of 6.5 % that the same design shows at tt. No run
-       separates the two
+       settling error of 6.0 % that the same design shows at tt, and the
+       least clears the row by 3e-4. No run separates the two causes
    * - supply_current
      - missed
      - The GBW of 248 MHz into 3.665 pF needs 5.7 mS of pair gm, about
@@ -494,11 +497,11 @@ causes in the following table.
    * - slew
      - oversized
      - The sink rule adds a fourth source finger, which makes the branch
-       162.5 uA where the rule asks for 104.7 uA, so 77 V/us where 57
+       162.5 uA where the rule asks for 104.7 uA, so 78 V/us where 57
        would do
    * - phase_margin
      - oversized
-     - 96.5 degrees at worst. The loop crosses unity far below the folding
+     - 94.9 degrees at worst. The loop crosses unity far below the folding
        node's pole, which a loop at 143 MHz would come nearer to
    * - dc_gain
      - oversized
@@ -510,8 +513,9 @@ causes in the following table.
 
 The model's known gaps against the schematic benches are listed in the
 following table. They come from the comparison run of section 5, the run of
-section 6 and a full sign-off run of ``design/hpf1.yaml`` on 2026-12-23,
-each against the model's schematic view.
+section 6 and the full sign-off run of ``design/hpf1.yaml`` on 2026-12-24
+that "hpf1 filter", section 5, reports, each against the model's schematic
+view at the eleven corners of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -520,26 +524,26 @@ each against the model's schematic view.
    * - Figure
      - Gap
    * - slew
-     - 9.7 to 21.2 % high. In the step bench of the full sign-off run, at
+     - 9.0 to 23.0 % high. In the step bench of the full sign-off run, at
        tt and at ff_cold, the falling output passes 80 % of its change
        about 2 ns before the rising one, and the common mode dips to
-       0.78 and 0.76 V. The rising output then slews on alone, so the
+       0.78 and 0.75 V. The rising output then slews on alone, so the
        fitted differential slope is lower than 2 I_out / C_load. The model
        has no common mode
    * - ugf1
-     - 8.1 to 20.5 % high, the phase 1 loop, whose load is the output's
-       own capacitance and Cr behind the cross switch. ugf2 reads 2.3 to
-       15.2 % high
+     - 3.9 to 24.1 % high, the phase 1 loop, whose load is the output's
+       own capacitance and Cr behind the cross switch. ugf2 reads from
+       1.7 % low to 8.6 % high
    * - settling
      - The linear network with a clipped current has no common-mode kick
        of unequal slewing. On the hand design, where slewing takes most
-       of the phase, it reads from 36 % under to 28 % over the bench. On
-       ``design/hpf1.yaml`` the bench reads from 0.4 times the model at
-       sf_hot to 52 times at ff_cold, 3.3 times at tt, and the model puts
+       of the phase, it reads from 39 % under to 18 % over the bench. On
+       ``design/hpf1.yaml`` the bench reads from 0.55 times the model at
+       ss_hot to 213 times at ff_cold, 12 times at tt, and the model puts
        the worst corner at ss_hot where the bench has sf_cold
    * - noise
-     - 0.6 to 3.3 % under the bench on the hand design and 11.2 to 15.4 %
-       under it on ``design/hpf1.yaml``, 226.1 against 260.9 uV at tt. The
+     - 0.1 to 2.8 % under the bench on the hand design and 10.5 to 14.4 %
+       under it on ``design/hpf1.yaml``, 232.5 against 264.7 uV at tt. The
        model refers the OTA's noise to its input, so its output noise
        falls with the OTA's gain above the loop's unity frequency. There
        the channel noise of the output sinks and sources reaches the

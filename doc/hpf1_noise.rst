@@ -115,7 +115,8 @@ so its cross terms between the phases stay near zero, and at the aliases of
 Fs/2 the term of C1 E* needs its real part alone. A first version of the
 bench took the angle of C1 E* from the OTA input source as well, and read
 260.945 uV and 53.9 nV/rtHz at tt in a sign-off run of 2026-12-23, against
-260.941 uV and 53.0 nV/rtHz in the run of section 5.
+260.941 uV and 53.0 nV/rtHz for the present bench in a sign-off run of the
+same day and sizing.
 
 2.4 qh, band and density
 ------------------------
@@ -288,7 +289,9 @@ combination's own tests hold the weights of correlated noise.
 =========
 
 The figures of the noise bench in ``signoff run signoff/hpf1.toml`` on
-2026-12-23 on the schematic netlist are given in the following table.
+2026-12-24 on the schematic netlist are given in the following table, at the
+eleven corners of the specification and the two crossings of
+``signoff/hpf1.toml`` ("hpf1 filter", section 5).
 
 .. list-table::
    :header-rows: 1
@@ -303,105 +306,121 @@ The figures of the noise bench in ``signoff run signoff/hpf1.toml`` on
      - qh
      - top decade (%)
    * - tt
-     - 260.9
-     - 53.0
-     - 23.1
-     - 43.6
-     - 78.7
-     - 0.385
-     - 9.0
+     - 264.7
+     - 54.5
+     - 22.2
+     - 46.5
+     - 80.5
+     - 0.390
+     - 8.9
    * - tt_cold
-     - 225.4
-     - 46.4
-     - 21.3
-     - 42.8
-     - 75.1
-     - 0.398
+     - 228.4
+     - 47.5
+     - 20.5
+     - 45.4
+     - 76.7
+     - 0.403
      - 9.1
    * - tt_hot
-     - 303.5
-     - 61.6
-     - 23.8
-     - 44.2
-     - 80.9
-     - 0.373
-     - 8.4
+     - 308.5
+     - 63.5
+     - 22.8
+     - 47.5
+     - 82.9
+     - 0.379
+     - 8.3
    * - ss_cold
-     - 234.8
-     - 45.2
-     - 21.4
-     - 48.1
-     - 74.2
-     - 0.397
-     - 7.7
-   * - ss_hot
-     - 307.9
-     - 60.6
-     - 23.9
-     - 46.1
-     - 79.9
-     - 0.371
-     - 7.8
-   * - ff_cold
-     - 222.2
-     - 47.1
-     - 21.6
-     - 40.7
-     - 76.4
-     - 0.397
-     - 10.3
-   * - ff_hot
-     - 301.4
-     - 61.7
-     - 24.0
-     - 43.1
-     - 82.1
-     - 0.374
-     - 8.7
-   * - sf_cold
-     - 234.2
-     - 46.7
-     - 22.9
+     - 237.4
      - 46.3
-     - 75.3
-     - 0.396
-     - 10.3
-   * - sf_hot
-     - 304.4
-     - 61.9
-     - 23.9
-     - 44.5
-     - 80.7
-     - 0.372
+     - 20.6
+     - 50.5
+     - 75.8
+     - 0.403
+     - 7.6
+   * - ss_hot
+     - 312.6
+     - 62.5
+     - 22.9
+     - 49.3
+     - 81.9
+     - 0.377
+     - 7.7
+   * - ff_cold
+     - 226.3
+     - 48.2
+     - 21.1
+     - 43.5
+     - 77.9
+     - 0.402
+     - 10.4
+   * - ff_hot
+     - 306.8
+     - 63.7
+     - 22.8
+     - 46.7
+     - 84.2
+     - 0.379
      - 8.6
+   * - sf_cold
+     - 237.0
+     - 47.9
+     - 22.1
+     - 48.8
+     - 76.8
+     - 0.401
+     - 10.2
+   * - sf_hot
+     - 309.4
+     - 63.7
+     - 22.9
+     - 47.8
+     - 82.7
+     - 0.376
+     - 8.5
    * - fs_cold
-     - 225.0
-     - 46.1
-     - 21.5
-     - 42.4
-     - 75.1
-     - 0.399
-     - 9.0
+     - 227.8
+     - 47.2
+     - 20.6
+     - 44.8
+     - 76.7
+     - 0.405
+     - 8.9
    * - fs_hot
-     - 303.9
-     - 61.4
-     - 23.9
-     - 44.3
-     - 81.2
-     - 0.375
+     - 308.8
+     - 63.3
+     - 22.8
+     - 47.6
+     - 83.2
+     - 0.381
      - 8.1
+   * - ss_hot_rc_high
+     - 301.7
+     - 58.8
+     - 21.2
+     - 46.0
+     - 80.6
+     - 0.335
+     - 7.7
+   * - ff_hot_rc_low
+     - 319.4
+     - 68.0
+     - 24.8
+     - 50.6
+     - 85.7
+     - 0.430
+     - 8.6
 
 The row noise is missed at every corner but tt_cold, ss_cold, ff_cold,
-sf_cold and fs_cold, and by 23 % at ss_hot. The switches give 21 to 24 kT/Cs
-against the 20 kT/Cs of ideal switches and OTA, and the OTA about twice the
-switches. The OTA's noise added as powers, hand_ota_uv, lies within 1.3 % of
-its combination at every corner, since its flicker noise adds only 74 to 82
-uV over the band.
+sf_cold and fs_cold, by 25 % at ss_hot and by 28 % at ff_hot_rc_low. The
+switches give 20 to 25 kT/Cs against the 20 kT/Cs of ideal switches and
+OTA, and the OTA about twice the switches. The OTA's noise added as powers,
+hand_ota_uv, lies within 1.3 % of its combination at every corner, since
+its flicker noise adds only 76 to 86 uV over the band.
 
 Most of the total is the output's own noise e sampled at the end of phase 1.
 Above the loop's unity frequency the cross switch decouples Cr from the
 output, the node keeps only cload and the OTA's drains, and the output sinks'
-channel noise makes it wide. In the .noise spectra of the sign-off run at tt,
+channel noise makes it wide. In the .noise spectra of a sign-off run at tt on 2026-12-23,
 86 % of e's power lies above 100 MHz and 59 % above 1 GHz. The output noise e
 enters x twice, as e[n] + e[n+1], which refers a white output noise to the
 input with the shape 1 + exp(-j 2 phi), zero at Fs/2. The total over the

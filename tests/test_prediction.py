@@ -21,7 +21,7 @@ LIMITS  = ROOT / spec.LIMITS
 
 # Listed misses of the comparison, with the figures of the run that found them
 MISSES = {
-    ("hpf1.yaml", "slew_v_us"): "2 I_out / C_load reads 245.4 against 202.4 V/us at ff_cold, +21.2 %; "
+    ("hpf1.yaml", "slew_v_us"): "2 I_out / C_load reads 245.0 against 199.2 V/us at ff_cold, +23.0 %; "
                                 "the model has no common mode, and in the step bench the falling "
                                 "output reaches its level before the rising one",
 }
@@ -222,7 +222,7 @@ def test_noise_at_tt_against_the_noise_bench(committed_at_tt):
     assert predicted.switch_uv == pytest.approx(noisy["switch_uv"], rel=0.25)
 
 
-@pytest.mark.xfail(reason="the model reads 0.0080 % against the bench's 0.0265 % at tt, and it "
+@pytest.mark.xfail(reason="the model reads 0.0024 % against the bench's 0.0302 % at tt, and it "
                           "leaves out the common-mode kick of unequal slewing", strict=False)
 def test_settling_at_tt_against_the_step_bench(committed_at_tt):
     predicted, _, stepped = committed_at_tt

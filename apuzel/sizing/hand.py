@@ -24,8 +24,8 @@ LEAST_UNITS = 2
 # Device groups the rules size; every other group keeps its size
 MIRRORS   = {"tail": "bias_p", "psrc": "bias_p", "sink": "bias_n"}
 CASCODES  = ("pcas", "ncas")
-SWITCHES  = ("plate", "input_n", "input_p", "ref_n", "ref_p", "cross_n", "cross_p",
-             "common_n", "common_p")
+SWITCHES  = ("plate_vcmi", "plate_sum", "input_n", "input_p", "ref_n", "ref_p", "cross_n",
+             "cross_p", "common_n", "common_p")
 PASSES    = 4
 
 

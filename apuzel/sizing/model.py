@@ -172,7 +172,8 @@ def elements(design: dict, tables: Tables, corner: Conditions, state: bias.Bias,
     low, high = vcm - corner.vref / 2, vcm + corner.vref / 2
     cmc = state.devices["sink"].vgs
 
-    plate_gate = gate(design, "plate")
+    vcmi_gate = gate(design, "plate_vcmi")
+    sum_gate = gate(design, "plate_sum")
     input_gate = gate(design, "input_n", "input_p")
     reference_gate = gate(design, "ref_n", "ref_p")
     cross_gate = gate(design, "cross_n", "cross_p")
@@ -198,8 +199,8 @@ def elements(design: dict, tables: Tables, corner: Conditions, state: bias.Bias,
         one, two = phase == 1, phase == 2
         junction[phase] = {
             "out":     cap(cross_gate, vcm, one) + cap(cmfb_gate, vcm, two),
-            "sum":     cap(plate_gate, vcmi, two),
-            "top":     cap(plate_gate, vcmi, two) + cap(plate_gate, vcmi, one),
+            "sum":     cap(sum_gate, vcmi, two),
+            "top":     cap(sum_gate, vcmi, two) + cap(vcmi_gate, vcmi, one),
             "csb":     cap(input_gate, vcm, one) + 2 * cap(reference_gate, vcm, False)
                        + (cap(reference_gate, vcm, True) - cap(reference_gate, vcm, False)) * two,
             "crb":     cap(cross_gate, vcm, one) + cap(common_gate, vcm, two),
@@ -211,7 +212,8 @@ def elements(design: dict, tables: Tables, corner: Conditions, state: bias.Bias,
         cs=caps["cs"], ci=caps["ci"], cr=caps["cr"],
         cload=corner.cload, rload=corner.rload,
         sense=plate(design, "sense"), refresh=plate(design, "refresh"),
-        plate_on=on(plate_gate, vcmi),
+        vcmi_on=on(vcmi_gate, vcmi),
+        sum_on=on(sum_gate, vcmi),
         input_on=on(input_gate, vcm, (low, high)),
         reference_on=reference,
         cross_on=on(cross_gate, vcm, (low, high)),

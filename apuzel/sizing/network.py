@@ -46,7 +46,8 @@ class Elements:
     rload:        float
     sense:        float    # CMFB sense plate, output to cmc
     refresh:      float    # CMFB refresh plate
-    plate_on:     float    # summing-node plate switch, and the plate switch to vcmi
+    vcmi_on:      float    # plate switch to vcmi
+    sum_on:       float    # plate switch to the summing node
     input_on:     float
     reference_on: float
     cross_on:     float
@@ -118,13 +119,13 @@ def build(ota: Ota, parts: Elements, phase: int) -> Circuit:
     if phase == 1:
         # Cr of the other half samples this output, so its plates carry the
         # negative of this half's.
-        circuit.conductance("top", None, parts.plate_on)
+        circuit.conductance("top", None, parts.vcmi_on)
         circuit.source("csb", "input", parts.input_on)
         circuit.conductance("out", "crb", parts.cross_on, invert=True)
         circuit.conductance("plate_a", None, parts.refresh_a)
         circuit.conductance("plate_b", None, parts.refresh_b)
     elif phase == 2:
-        circuit.conductance("sum", "top", parts.plate_on)
+        circuit.conductance("sum", "top", parts.sum_on)
         circuit.source("csb", "reference", parts.reference_on)
         circuit.conductance("crb", None, parts.common_on)
         circuit.conductance("out", "plate_a", parts.refresh_a)
