@@ -189,7 +189,9 @@ The supplies, the references and the reference current ramp up in 10 ns from
 zero, the clocks begin at 20 ns, and the inputs change 0.5 ns into each phase
 2, 1 ns after the input switches have opened. The operating values
 vcm and vcmi, the reference current and the clock edges come from the design
-file, and fs, Vref and cload from the corner.
+file, and fs, Vref and cload from the corner. The figures assume ideal
+sources at every port. A source resistance at the references, the common
+modes, the clocks or the inputs lowers the pole p.
 
 4.2 Held phases
 ---------------
@@ -662,7 +664,9 @@ against 10 of Ci.
 The input gain lies 4e-4 under the decision gain at the specified clock and
 3.4e-4 under it with long phases, where settling does not enter. The charge
 balance gives b A0/(A0 + 1 + r + b + q) = 0.4987 at tt with q = 0.3,
-against gy = 0.4986. The pole row holds with 31 % to spare. Its error is
+against gy = 0.4986. The pole row holds with 31 % to spare on the
+schematic, but with the extracted OTA in the filter it reads -9.53e-4
+(section 5.2), so 4.7e-5 is left for the filter's layout. Its error is
 about 1.6 times what the input pair alone would give, as section 7 explains.
 
 The margin exceeds 90 degrees, and the unity frequencies lie above the OTA's
@@ -1349,15 +1353,16 @@ capacitors, against 39 device lines in the schematic's ``hpf1_ota``.
 The filter has no layout, so its figures come from the schematic netlist,
 and those of section 5.2 from the schematic with the extracted OTA. The
 noise row is out of reach for the present OTA, switches and cload ("hpf1
-noise", section 8). The pole row holds at tt with 31 % to spare on the
-schematic, but with the extracted OTA it reads -9.53e-4, which leaves 4.7e-5
-for the filter's own layout. With the extracted OTA the step bench stops at
-ss_cold and ss_cold_rc_high on its common-mode check, as section 5.2 gives.
-The output common mode ends phase 1 up to 17.8 mV from vcm at the hot
-corners, because the CMFB refreshes in that phase, and the step bench prints
-it without judging it. The benches average over the 20 s a run of the time
-budget, so the time of ``.ci/run`` on two cores is the figure to watch as
-benches are added, and the extracted OTA alone makes a step run about 15
-times slower (section 9). The carry k of up to 1.03 mV is a decision term of
+noise", section 8). The area row is missed already, since the OTA alone
+takes 30127 um2. The pole row holds at tt with 31 % to spare on the
+schematic, but with the extracted OTA in the filter it reads -9.53e-4,
+which leaves 4.7e-5 for the filter's own layout. With the extracted OTA the
+step bench stops at ss_cold and ss_cold_rc_high on its common-mode check, as
+section 5.2 gives. The output common mode ends phase 1 up to 17.8 mV from
+vcm at the hot corners, because the CMFB refreshes in that phase, and the
+step bench prints it without judging it. The benches average over the 20 s
+a run of the time budget, so the time of ``.ci/run`` on two cores is the
+figure to watch as benches are added, and the extracted OTA alone makes a
+step run about 15 times slower (section 9). The carry k of up to 1.03 mV is a decision term of
 the filter that the behavioural model of the modulator, not built yet, will
 have to carry.
