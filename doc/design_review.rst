@@ -563,7 +563,7 @@ cover.
      - The limits file names the thesis pole, and the sizer holds A0 at tt
        above 2000 (q - 0.01).
      - The limits file is the locked copy. The pole bench judges the thesis
-       pole at tt, where the schematic reads -7.86e-4 with qh_fit = 0.57
+       pole at tt, where the schematic reads -6.90e-4 with qh_fit = 0.50
        ("hpf1 filter", section 5). The sizer's constraint is not built yet.
    * - 18
      - The branch-current rule and the slew model rested on the old step

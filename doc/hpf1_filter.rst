@@ -662,7 +662,7 @@ against 10 of Ci.
      - 0.504
 
 The input gain lies 4e-4 under the decision gain at the specified clock and
-3.4e-4 under it with long phases, where settling does not enter. The charge
+3.3e-4 under it with long phases, where settling does not enter. The charge
 balance gives b A0/(A0 + 1 + r + b + q) = 0.4987 at tt with q = 0.3,
 against gy = 0.4986. The pole row holds with 31 % to spare on the
 schematic, but with the extracted OTA in the filter it reads -9.53e-4
@@ -686,8 +686,9 @@ against the transistors, high against ss and low against ff. Two of them
 are corners of ``signoff/hpf1.toml`` and appear in the table above. The
 other two were run once outside CI, with ``signoff sim`` on the loop, step,
 coef and noise benches from a configuration that adds them to
-``signoff/hpf1.toml``, on 2026-12-24. They meet every row that they judge,
-as the following table gives, and stay out of the sign-off.
+``signoff/hpf1.toml``, on 2026-12-24. They meet every row that they judge
+but the stretch row of supply current, as the following table gives, and
+stay out of the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -1147,7 +1148,7 @@ run not made.
      - 0.029
 
 These runs used 32 power-up cycles in the pole bench. With the bench's 16,
-the sign-off run of section 5 reads -7.86e-4 for the chosen sizing.
+a sign-off run of 2026-12-23 read -7.86e-4 for the chosen sizing.
 
 Narrow plate switches settle better in the cold, where the summing node
 carries less of their capacitance, and fail at ss_hot, where their
