@@ -222,7 +222,7 @@ def test_noise_at_tt_against_the_noise_bench(committed_at_tt):
     assert predicted.switch_uv == pytest.approx(noisy["switch_uv"], rel=0.25)
 
 
-@pytest.mark.xfail(reason="the model reads 0.0024 % against the bench's 0.0302 % at tt, and it "
+@pytest.mark.xfail(reason="the model reads 0.0024 % against the bench's 0.0301 % at tt, and it "
                           "leaves out the common-mode kick of unequal slewing", strict=False)
 def test_settling_at_tt_against_the_step_bench(committed_at_tt):
     predicted, _, stepped = committed_at_tt
